@@ -1,0 +1,1 @@
+"""yucsize, a sizing tool for UWB receive front ends."""
