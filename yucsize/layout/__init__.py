@@ -1,0 +1,114 @@
+"""Layout generator."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+from ..errors import InputError
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+}
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+# Cut sizes, spacings and metal enclosures in nm
+CUTS = {
+    "Cont": (160, 180, 70),
+    "Via1": (190, 220, 50),
+    "Via2": (190, 220, 50),
+}
+GRID = 5
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+@dataclass
+class Box:
+    left: int
+    bottom: int
+    right: int
+    top: int
+
+    def db(self):
+        return db.Box(self.left, self.bottom, self.right, self.top)
+
+
+class Drawing:
+    """A layout with the kit's PCell library loaded and one top cell."""
+
+    def __init__(self, name):
+        kit.load_pcells()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.pcells = {}
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, left, bottom, right, top, cell=None):
+        (cell or self.top).shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+
+    def label(self, metal, text, x, y):
+        self.top.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(x, y)))
+
+    def cuts(self, name, left, bottom, right, top):
+        """Fill a box with an array of cuts at minimum pitch, centred."""
+        size, space, _ = CUTS[name]
+        pitch = size + space
+        columns = max(1, (right - left + space) // pitch)
+        rows = max(1, (top - bottom + space) // pitch)
+        x0 = snap(left + (right - left - (columns * pitch - space)) / 2)
+        y0 = snap(bottom + (top - bottom - (rows * pitch - space)) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                self.rect(name, x, y, x + size, y + size)
+
+    def via(self, name, x, y, width, height, lower, upper):
+        """A via array over a box centred at x, y, with both metals enclosing it."""
+        _, _, enclosure = CUTS[name]
+        left, bottom = snap(x - width / 2), snap(y - height / 2)
+        right, top = left + snap(width), bottom + snap(height)
+        self.rect(lower, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
+        self.rect(upper, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
+        self.cuts(name, left, bottom, right, top)
+
+    def nmos(self, w_um, l_um, fingers):
+        """The kit's nmos PCell variant for a total width and finger count."""
+        key = (round(w_um, 4), round(l_um, 4), fingers)
+        if key not in self.pcells:
+            cell = self.layout.create_cell("nmos", "SG13_dev", {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "ng": str(fingers)})
+            if cell is None:
+                raise InputError("SG13_dev", "nmos PCell could not be made")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+    def write(self, path):
+        """Write the GDS through a temporary name, so a failure leaves no file."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.stem + ".partial.gds")
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(partial), options)
+        os.replace(partial, path)
+        return path

@@ -1,0 +1,86 @@
+"""Schematic views."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from . import kit
+from . import record as sizing
+from .errors import InputError
+from .spec import ROOT
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+DESIGN = ROOT / "design" / "uwb_lna"
+CELLS = ROOT / "cells"
+
+PORTS = ["GP", "GN", "SP", "SN", "OUTP", "OUTN", "VCAS", "VSS"]
+
+
+def size(entry):
+    """Instance parameters of one device, total width over its fingers."""
+    return {"w": f"{entry['w_um']:g}u", "l": f"{entry['l_um']:g}u", "ng": str(entry["fingers"]), "model": entry["model"]}
+
+
+def render_lna_core(record):
+    devices = record["devices"]
+    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined, keep_trailing_newline=True)
+    dummies = [{"name": f"MD{index + 1}", "x": 640 + 160 * index, **size(devices["dummy"])} for index in range(devices["dummy"]["count"])]
+    return environment.get_template("lna_core.sch.j2").render(
+        m1=size(devices["M1"]), m2=size(devices["M2"]), dummies=dummies,
+        ports=[{"name": name, "y": -400 + 40 * index} for index, name in enumerate(PORTS)])
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
+
+
+def netlist(schematic, out):
+    """Netlist one schematic with xschem as a subcircuit, into out."""
+    schematic, out = Path(schematic).resolve(), Path(out).resolve()
+    rcfile = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
+    with tempfile.TemporaryDirectory() as folder:
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
+                   "-o", folder, "-N", out.name, str(schematic)]
+        result = subprocess.run(command, capture_output=True, text=True, env=kit.ngspice_env())
+        produced = Path(folder) / out.name
+        if result.returncode != 0 or not produced.is_file():
+            raise InputError(schematic, f"xschem gave no netlist (exit {result.returncode}); {result.stderr.strip()[-300:]}")
+        text = produced.read_text()
+    if f".subckt {schematic.stem} " not in text or ".ends" not in text:
+        raise InputError(out, "xschem's netlist holds no complete subcircuit")
+
+    # Drop the absolute path, so the netlist is the same in every clone
+    lines = [line for line in text.splitlines() if not line.startswith("** sch_path:")]
+    header = f"* {schematic.stem}, netlisted by xschem from {schematic.relative_to(ROOT)} (python -m yucsize.views)"
+    return write_atomic(out, "\n".join([header, *lines]) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m yucsize.views", description="Write the schematics and their netlists.")
+    parser.add_argument("--record", default=str(sizing.RECORD))
+    args = parser.parse_args(argv)
+    try:
+        print(f"reading {args.record}", flush=True)
+        record = sizing.load(args.record)
+        schematic = write_atomic(DESIGN / "lna_core.sch", render_lna_core(record))
+        print(f"wrote {schematic.relative_to(ROOT)}", flush=True)
+        spice = netlist(schematic, CELLS / "lna_core.spice")
+        print(f"netlisted {spice.relative_to(ROOT)}", flush=True)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
