@@ -2,7 +2,12 @@
 PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12 /usr/local/bin/python3.12 /usr/bin/python3.12))
 VENV := .venv
 PY := $(VENV)/bin/python
+SOURCES := $(wildcard yucsize/*.py yucsize/layout/*.py yucsize/templates/*)
+TABLE := build/gmid/sg13_lv_nmos_tt.json
 RECORD := design/uwb_lna/sizing.yaml
+SCHEMATIC := design/uwb_lna/lna_core.sch
+NETLIST := cells/lna_core.spice
+GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
@@ -23,31 +28,39 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # Sweep the devices
-sweep: env
+sweep: $(TABLE)
+
+$(TABLE): $(VENV)/.done $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
 	$(PY) -m yucsize.gmid
 
 # Size the block
-size: env
-	$(PY) -m yucsize.size
+size: $(RECORD)
+
+$(RECORD): $(TABLE)
+	$(PY) -m yucsize.size --table $(TABLE) --out $@
 
 # Write schematics and netlists
-views: env
+views: $(NETLIST)
+
+$(NETLIST): $(RECORD) $(VENV)/.done $(SOURCES)
 	$(PY) -m yucsize.views --record $(RECORD)
 
 # Draw the layouts
-layout: env
-	$(PY) -m yucsize.layout.lna_core --record $(RECORD) --out build/gds/lna_core.gds
+layout: $(GDS)
+
+$(GDS): $(RECORD) $(VENV)/.done $(SOURCES)
+	$(PY) -m yucsize.layout.lna_core --record $(RECORD) --out $@
 
 # Extract cells with inductors
-extract: env
-	@echo "extract: no cell holds inductors yet, so there is nothing for klayout-pex to extract"
+extract: layout
+	@echo "extract: no cell holds inductors yet, so klayout-pex has nothing to extract"
 
-check-guard-ring: env
-	$(PY) -m yucsize.guard_ring build/gds/lna_core.gds
+check-guard-ring: $(VENV)/.done
+	$(PY) -m yucsize.guard_ring $(GDS)
 
-test: env
-	$(PY) -m pytest -q
-	signoff run signoff/uwb_lna.toml
+test: $(VENV)/.done
+	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/uwb_lna.toml; status=$$?; echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+block: uwb_lna
+kit: [ihp-sg13g2

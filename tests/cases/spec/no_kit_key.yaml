@@ -1,0 +1,2 @@
+# Spec case: no kit named
+block: uwb_lna
