@@ -1,11 +1,13 @@
 """Sizing record tests."""
 
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 import yaml
 
-from yucsize import gmid, size
+from yucsize import gmid, kit, size
 from yucsize import record as sizing
 from yucsize.errors import InputError
 
@@ -62,3 +64,25 @@ def test_bad_table_names_its_file(case, words, tmp_path):
     out = tmp_path / "sizing.yaml"
     assert size.main(["--table", str(CASES / case), "--out", str(out)]) == 2
     assert not out.exists()
+
+
+def test_record_bias_against_a_whole_device_run(tmp_path):
+    """Simulate M1 as recorded, all fingers, and compare with the table's scaled figures."""
+    record = sizing.load(sizing.RECORD)
+    m1, bias = record["devices"]["M1"], record["bias"]["M1"]
+    deck = (CASES / "m1_op.sp").read_text()
+    for name, value in (("w_um", m1["w_um"]), ("fingers", m1["fingers"]), ("vgs", bias["vgs_v"]), ("vds", bias["vds_v"])):
+        deck = re.sub(rf"\b{name}=[0-9.]+", f"{name}={value:g}", deck, count=1)
+    folder = kit.prepare_run_dir(tmp_path / "run")
+    (folder / "m1_op.sp").write_text(deck)
+    print(f"simulating M1 at VGS {bias['vgs_v']} V", flush=True)
+    done = subprocess.run(["ngspice", "-b", "m1_op.sp"], cwd=folder, env=kit.ngspice_env(), capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+    # Read the drain current and gm
+    values = dict(re.findall(r"^(\S+)\s*=\s*(\S+)$", done.stdout, re.M))
+    current = float(values["-i(vd)"])
+    gm = float(values["@n.xm1.nsg13_lv_nmos[gm]"])
+    print(f"ngspice: {current * 1e3:.4f} mA and {gm * 1e3:.3f} mS; record: {bias['id_ma']} mA and {bias['gm_ms']} mS", flush=True)
+    assert current * 1e3 == pytest.approx(bias["id_ma"], rel=0.03)
+    assert gm * 1e3 == pytest.approx(bias["gm_ms"], rel=0.03)

@@ -48,6 +48,9 @@ def netlist(schematic, out):
     """Netlist one schematic with xschem as a subcircuit, into out."""
     schematic, out = Path(schematic).resolve(), Path(out).resolve()
     rcfile = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
+
+    # Make HOME/.xschem, since xschem exits with no netlist without it
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
                    "-o", folder, "-N", out.name, str(schematic)]
