@@ -63,6 +63,19 @@ def gate_fingers(gds):
     return fingers
 
 
+def islands(gds, fingers, net):
+    """Finger counts of one gate net, by the Activ island each finger lies on."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    activ = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*ACTIV))).merged()
+    counts = []
+    for polygon in activ.each():
+        count = sum(1 for name, centre, _, _ in fingers if name == net and polygon.inside(centre))
+        if count:
+            counts.append(count)
+    return sorted(counts)
+
+
 def centroid(fingers, net):
     chosen = [finger for finger in fingers if finger[0] == net]
     area = sum(height * width for _, _, height, width in chosen)
@@ -104,6 +117,9 @@ def test_record_finger_counts_and_widths(tmp_path):
         "VSS": (devices["dummy"]["count"] * devices["dummy"]["fingers"], devices["dummy"]["count"] * devices["dummy"]["w_um"]),
     }
     assert set(totals) == set(expected)
+    cascodes = islands(gds, fingers, "VCAS")
+    print(f"cascode fingers by Activ island: {cascodes}", flush=True)
+    assert cascodes == [devices["M2"]["fingers"]] * 2
     for net, (count, width_um) in expected.items():
         assert totals[net][0] == count, f"{net}: {totals[net][0]} fingers in the layout, {count} in the record"
         assert abs(totals[net][1] / 1000 - width_um) < 0.01, f"{net}: {totals[net][1] / 1000} um drawn, {width_um} um in the record"

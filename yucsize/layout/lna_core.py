@@ -20,13 +20,13 @@ def build(record):
     devices = record["devices"]
     drawing = Drawing("lna_core")
 
-    # Input pair
+    # Draw the input pair
     pair, order = diffpair_cc(drawing, devices["M1"], devices["dummy"], 0)
     hole_bottom = source_bus_box(pair, 1)[0] - RING_CLEARANCE
     route_row(drawing, pair, [("GA", "A"), ("GB", "B")], [("SA", "A"), ("SB", "B")], [("DA", "A"), ("DB", "B")],
               tie_bottom=hole_bottom - RING_WIDTH // 2)
 
-    # Cascode pair, centred above the input pair
+    # Centre the cascode pair above it
     cascode = drawing.nmos(devices["M2"]["w_um"], devices["M2"]["l_um"], devices["M2"]["fingers"])
     middle_bottom = gate_bus_box(pair, 1)[1] + RING_CLEARANCE
     middle_top = middle_bottom + RING_WIDTH
@@ -37,7 +37,7 @@ def build(record):
     upper = Row(units, cascode_y, unit_geometry(drawing.layout, cascode)[2].height())
     route_row(drawing, upper, [("VCAS", "AB")], [("CP", "A"), ("CN", "B")], [("OUTP", "A"), ("OUTN", "B")])
 
-    # Ring holes and outline
+    # Outline the ring and its holes
     inner_left = min(pair.left, upper.left) - RISER_CLEARANCE - RISER_WIDTH - RISER_CLEARANCE
     inner_right = max(pair.right, upper.right) + RISER_CLEARANCE + RISER_WIDTH + RISER_CLEARANCE
     hole_top = gate_bus_box(upper, 0)[1] + RING_CLEARANCE
@@ -45,7 +45,7 @@ def build(record):
     upper_hole = Box(inner_left, middle_top, inner_right, hole_top)
     outer = Box(inner_left - RING_WIDTH, hole_bottom - RING_WIDTH, inner_right + RING_WIDTH, hole_top + RING_WIDTH)
 
-    # Drains of the pair up to the cascode sources
+    # Raise the pair's drains to the cascode sources
     for track, bus, riser_left in (("DA", "CP", inner_left + RISER_CLEARANCE),
                                    ("DB", "CN", inner_right - RISER_CLEARANCE - RISER_WIDTH)):
         drain = pair.buses[track][1]
@@ -56,7 +56,7 @@ def build(record):
         drawing.rect("Metal2", min(riser_left, source.left), source.bottom, max(riser_right, source.right), source.top)
         drawing.cuts("Via2", riser_left + 50, source.bottom + 50, riser_right - 50, source.top - 50)
 
-    # Port exits and labels
+    # Run the ports out and label them
     for bus, port, side in (("GA", "GP", -1), ("SA", "SP", -1), ("GB", "GN", 1), ("SB", "SN", 1)):
         box = pair.buses[bus][1]
         end = outer.left - EXIT if side < 0 else outer.right + EXIT
@@ -71,7 +71,7 @@ def build(record):
         drawing.rect("Metal3", centre - RISER_WIDTH // 2, box.bottom, centre + RISER_WIDTH // 2, outer.top + EXIT)
         drawing.label("Metal3", port, centre, outer.top + EXIT - 500)
 
-    # Guard ring
+    # Draw the guard ring
     guard_ring(drawing, outer, [lower_hole, upper_hole])
     drawing.label("Metal1", "VSS", (outer.left + outer.right) // 2, outer.bottom + RING_WIDTH // 2)
     return drawing, pair, upper, order

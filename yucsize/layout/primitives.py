@@ -137,7 +137,7 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
     """
     y, height = row.y, row.height
 
-    # Gate bars
+    # Draw the gate bars
     for unit in row.units:
         first, last = unit.gates[0], unit.gates[-1]
         left, right = (first[0] + first[1]) // 2 - 150, (last[0] + last[1]) // 2 + 150
@@ -147,7 +147,7 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
             centre = (gate[0] + gate[1]) // 2
             drawing.rect("Cont", centre - 80, y + height + GATE_CONT[0], centre + 80, y + height + GATE_CONT[1])
 
-    # Dummy ties
+    # Tie the dummies down
     for unit in row.units:
         if unit.device != "D":
             continue
@@ -155,7 +155,7 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
             centre = (left + right) // 2
             drawing.rect("Metal1", centre - STRIP // 2, tie_bottom, centre + STRIP // 2, y + height + GATE_METAL[1])
 
-    # Bus extents over their own units
+    # Span each bus over its own units
     def span(devices):
         chosen = [unit for unit in row.units if unit.device in devices]
         return min(unit.x for unit in chosen), max(unit.right for unit in chosen)
@@ -173,7 +173,7 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
         left, right = span(devices)
         row.buses[name] = ("Metal3", Box(left, bottom, right, top))
 
-    # Gate risers, sources and drains
+    # Wire gates, sources and drains
     for unit in row.units:
         if unit.device == "D":
             continue
@@ -200,7 +200,7 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
                 drawing.cuts("Via1", strip_centre - 95, y + 50, strip_centre + 95, y + height - 50)
                 drawing.cuts("Via2", strip_centre - 95, track.bottom + 50, strip_centre + 95, track.top - 50)
 
-    # Bus metal
+    # Draw the bus metal
     for layer, box in row.buses.values():
         drawing.rect(layer, box.left, box.bottom, box.right, box.top)
     return row
@@ -240,7 +240,7 @@ def guard_ring(drawing, outer, holes):
     drawing.top.shapes(drawing.layer("Metal1")).insert(ring)
     drawing.top.shapes(drawing.layer("pSD")).insert(ring.sized(PSD_OVERLAP))
 
-    # Contacts along each straight piece, clear of corners and junctions
+    # Fill each straight piece with contacts, clear of corners and junctions
     clear = RING_WIDTH + 200
     for piece in ring.decompose_convex():
         box = piece.bbox()
