@@ -32,10 +32,6 @@ def spiceinit():
     return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def model_lib(name):
-    return kit_root() / "libs.tech" / "ngspice" / "models" / name
-
-
 def prepare_run_dir(folder):
     """Make a run folder with the kit's .spiceinit beside the deck."""
     folder = Path(folder)

@@ -1,6 +1,6 @@
 """Guard ring test layouts."""
 
-import os
+import random
 from pathlib import Path
 
 import klayout.db as db
@@ -201,7 +201,8 @@ def ring_only(folder, name):
     return write(layout, folder, name)
 
 
-def garbled(folder, name, size=2048):
+def garbled(folder, name, size=2048, seed=1):
+    """Write bytes from a fixed seed, so the garbled case is the same on every run."""
     path = Path(folder) / f"{name}.gds"
-    path.write_bytes(os.urandom(size))
+    path.write_bytes(random.Random(seed).randbytes(size))
     return path
