@@ -4,15 +4,16 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SOURCES := $(wildcard yucsize/*.py yucsize/layout/*.py yucsize/templates/*)
 TABLE := build/gmid/sg13_lv_nmos_tt.json
+BUILT := build/views
 RECORD := design/uwb_lna/sizing.yaml
-SCHEMATIC := design/uwb_lna/lna_core.sch
-NETLIST := cells/lna_core.spice
+SIZED := $(BUILT)/sizing.yaml
+NETLIST := $(BUILT)/lna_core.spice
 GDS := build/gds/lna_core.gds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-.PHONY: all env sweep size views layout extract check-guard-ring test clean
+.PHONY: all env sweep size views commit-views layout extract check-guard-ring test clean
 
 all: env sweep size views layout extract
 
@@ -33,17 +34,24 @@ sweep: $(TABLE)
 $(TABLE): $(VENV)/.done $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
 	$(PY) -m yucsize.gmid
 
-# Size the block
-size: $(RECORD)
+# Size the block into build/views, beside the committed record
+size: $(SIZED)
 
-$(RECORD): $(TABLE)
+$(SIZED): $(TABLE) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
 	$(PY) -m yucsize.size --table $(TABLE) --out $@
 
-# Write schematics and netlists
+# Write schematics and netlists from the committed record, never from the tables
 views: $(NETLIST)
 
 $(NETLIST): $(RECORD) $(VENV)/.done $(SOURCES)
-	$(PY) -m yucsize.views --record $(RECORD)
+	$(PY) -m yucsize.views --record $(RECORD) --out $(BUILT)
+
+# Refresh the committed record and views from a fresh build
+commit-views: size
+	cp $(SIZED) $(RECORD)
+	$(MAKE) views
+	cp $(BUILT)/lna_core.sch design/uwb_lna/lna_core.sch
+	cp $(NETLIST) cells/lna_core.spice
 
 # Draw the layouts
 layout: $(GDS)

@@ -1,4 +1,4 @@
-* lna_core, netlisted by xschem from design/uwb_lna/lna_core.sch (python -m yucsize.views)
+* lna_core, netlisted by xschem from lna_core.sch by python -m yucsize.views
 .subckt lna_core GP GN SP SN OUTP OUTN VCAS VSS
 *.PININFO GP:B GN:B SP:B SN:B OUTP:B OUTN:B VCAS:B VSS:B
 XM2P OUTP VCAS CP VSS sg13_lv_nmos w=220u l=0.13u ng=88 m=1

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of yucsize was reviewed once before any design work, and the findings are listed in the project's design review of the architecture. This table keeps each finding with the test or run that covers it in this project. Where that test or run does not exist yet, the finding stands in ``signoff/pending`` under the key given, and CI prints it.
+The plan of yucsize was reviewed before any design work, and later sets of cases were raised against it, as the project's design review of the architecture records. This table keeps each finding with the test or run that covers it in this project. Where that test or run does not exist yet, the finding stands in ``signoff/pending`` under the key given, and CI prints it.
 
 First review of the plan
 ------------------------
@@ -75,7 +75,7 @@ First review of the plan
      - The budget summed to exactly 60 minutes with no reserve, gave 12 minutes to checks of about 20 s, and left refinement unbounded.
      - medium
      - A budget table with a bounded trial count, 18 minutes of benches and a 10 minute reserve, and a wall time printed for every CI step.
-     - ``.ci/run`` prints the wall time of each step (environment, sweep, sizing, views with layout and extraction, pytest, signoff). A run of ``.ci/run`` on a fresh clone with an empty HOME, held to two cores with taskset, took 47 s in all, of which signoff took 24 s and pytest 6 s.
+     - ``.ci/run`` prints the wall time of each step (environment, sweep, sizing, views with layout and extraction, pytest, signoff). A run of ``.ci/run`` on a fresh clone of commit 4473e82 with an empty HOME, held to two cores with taskset, took 47 s in all, of which signoff took 24 s and pytest 6 s.
    * - DR11
      - Cbyp trade does not exist
      - VB is shared by both halves, so it is a virtual ground for the differential signal and Cbyp cannot move Sdd11. Sizing it as a series reactance gives 26 pF and a start-up past 200 ns.
@@ -83,30 +83,98 @@ First review of the plan
      - Cbyp sized for the common mode and start-up only, with the VB node near 10 pF.
      - Not built yet (``yucsize:review:DR11``).
 
-Second review of the plan
--------------------------
+Second set of cases and later findings
+--------------------------------------
 
-A second reading of the plan and the specification found three more cases. None was simulated, because each concerns a part that is not built yet. Each held when it was worked by hand, so each is entered here with the rule that the part must follow and a row in ``signoff/pending``.
+These findings were raised against the plan after ``lna_core`` was built, and the plan holds the fix for each. Except for DR15, the parts they concern are not built yet, so each of the others stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 34 26
+   :widths: 6 16 30 8 24 24
 
-   * - Case
+   * - ID
+     - Finding
      - Failing case
-     - Rule for the part
+     - Severity
+     - Fix
      - Covered by
-   * - 1
-     - The locked table raises topmetal_rsh_factor to 1.1 at ss_hot, and the metal also gains about 20 % of resistance at 85 C, yet the inductor model takes only geometry. At ss_hot every spiral then keeps its nominal loss, about 1.3 times too little, so NF, gain and S11 read too good at the corner that matters.
-     - ``models/inductor2.spice`` and the sizing equations multiply the spiral's series resistance by topmetal_rsh_factor and by a metal temperature coefficient, and a test shows a spiral's resistance change between the three corners as expected.
-     - Not built yet (``yucsize:review2:1``).
-   * - 2
-     - If the start-up run ends 200 ns after EN and the gain settles with a 120 ns time constant, the gain at the end of the run is 81 % of final. Taken as the settled value, it puts the 1 dB point at 154 ns, while the true ready time is 266 ns. No slow block could ever read above 200 ns.
-     - The startup bench takes the settled amplitude from a separate short transient that starts from the EN-high operating point with the same tone, and fails when the start-up run never comes within 1 dB of it. Its measurement test uses an envelope whose ready time is 266 ns.
-     - Not built yet (``yucsize:review2:2``).
-   * - 3
-     - The pi model holds each spiral's oxide capacitance, and the klayout-pex extraction holds capacitance on the same metal, so tens of femtofarads per spiral can appear twice on RFIN, the gate and the outputs. Closure would then tune Cp, Cex and the load around capacitance that is not there.
-     - Each spiral's capacitance is counted once. In extracted runs the model leaves out what the extraction already holds for that spiral, and a test holds a lone extracted spiral's total capacitance against the pi model alone.
-     - Not built yet (``yucsize:review2:3``).
+   * - DR12
+     - Spiral loss ignores topmetal_rsh_factor and temperature
+     - The locked table puts topmetal_rsh_factor at 1.1 at ss_hot and 0.9 at ff_cold, and TopMetal2's sheet resistance climbs by 3800 ppm/K, about 22 % between 27 C and 85 C. An inductor model that takes only geometry leaves every spiral at its nominal resistance at ss_hot instead of about 1.34 times that. With Q = 10, Lg alone is then short by about 3 ohm per half, and NF, gain and S11 read too good at that corner.
+     - high
+     - The model and the equation core scale a spiral's DC resistance by topmetal_rsh_factor and by 1 + TC1 (T - 27 C), and its skin-effect part by the square root of that factor. Every bench reads topmetal_rsh_factor. The Q targets are set at ss_hot, because Q = 10 at tt lets the gain at ss_hot fall to about 16.9 dB against its 17.5 dB target. The crossing runs move topmetal_rsh_factor to the opposite extreme along with res and cap.
+     - Not built yet. The test that holds a spiral's series resistance at ss_hot and ff_cold to 1.34 and 0.67 times its tt value within 2 %, in the model run through ngspice and in the equation core, comes with the inductor2 model and the equation core (``yucsize:review:DR12``).
+   * - DR13
+     - The start-up run supplies its own settled value
+     - The plan took the settled gain from the end of the start-up run itself. A block that settles with a 120 ns time constant is ready at 266 ns and misses. A run that stops 200 ns after EN has reached only 81 % of the final gain, takes that as settled and puts the 1 dB point at 154 ns, which passes. No slow block can read above the limit this way.
+     - high
+     - The settled amplitude is taken from a second short transient that starts from the operating point with EN high. The start-up run lasts at least 240 ns after EN, and a run that has not come within 1 dB of the settled amplitude by its end gives no figure and fails.
+     - Not built yet. The measurement test on exponential envelopes, whose 266 ns case must read as a miss, comes with the startup bench (``yucsize:review:DR13``).
+   * - DR14
+     - Spiral capacitance counted twice
+     - The pi model holds each spiral's oxide capacitance, and klayout-pex also extracts capacitance on every cell that holds inductors. Tens of femtofarads per spiral then appear twice on RFIN, the gate path and the outputs. By the plan's own figures, 30 fF on the gate and 60 fF on RFIN move S11 by 1.2 dB, so closure would tune Cp, Cex and the load around capacitance that is not there, and the block as made would be tuned too high.
+     - medium
+     - Each spiral's capacitance is counted once, in the extraction, as set out under DR16. Before extraction the estimate adds only pad and routing capacitance, because the pi model already holds the spirals' own.
+     - Not built yet. The lone-spiral test of DR16 covers it and comes with the spiral extraction of ``lna_input`` (``yucsize:review:DR14``).
+   * - DR15
+     - Rebuilt views either never fail or break the sizing faults
+     - With the views step writing both the committed views and copies under ``build/``, the ``make`` that CI runs before ``signoff run`` overwrites the committed copies. ``[[rebuilt]]`` then compares two outputs of the same run and always passes, so a stale committed netlist can land. Writing only ``build/`` while LVS reads the committed ``cells/`` gets the M1 width cut fault's extraction refused, and spec:gain errors instead of failing. A views step that writes the record overwrites a patched Ls or W before any simulation, and a ``make`` rule from the tables to the record can do the same in a fault copy with other file times.
+     - high
+     - The views step reads the record and never writes it, and it writes schematics, netlists and benches under ``build/views/`` with relative paths. Sign-off's cells and benches name the built copies, and ``[[rebuilt]]`` compares them with the committed ones. The fault build never runs the sizing step and does not depend on the tables. The record's values are rounded, so another machine rebuilds the same text.
+     - ``make views`` writes the schematic and the netlist under ``build/views/`` only, and ``make size`` writes the computed record under ``build/views/``. ``make commit-views`` refreshes the committed copies in ``design/uwb_lna/`` and ``cells/``. ``signoff/uwb_lna.toml`` holds a ``[[rebuilt]]`` entry for the sizing record, the schematic and the netlist, and ``signoff run`` checks it in every CI run. The fault build, ``make views layout extract``, never runs the sizing step, and ``tests/test_views.py`` holds that ``make -n -B views layout extract`` lists no sweep and no sizing command. Two runs on scratch copies of this release show both halves of the fix. With the record's M1 cut to 24 fingers and the gm/ID table and a sweep source touched after it, ``make views layout extract`` rebuilt the views and the layout from the patched record and left the record unchanged. With the schematic template changed and no ``make commit-views``, ``signoff run`` failed the ``rebuilt`` item of ``design/uwb_lna/lna_core.sch``.
+   * - DR16
+     - Counting spiral capacitance in the model fails the extraction rule
+     - Sign-off accepts the project's extraction only when its capacitors add up to at least half of Magic's total, and Magic counts each spiral's TopMetal2 as wiring. Lp and Lg are each about 1,500 um of 8 um TopMetal2 (about 70 fF) against 20 to 40 fF of routing in ``lna_input``. An extraction that leaves the spirals as devices holds 15 to 25 % of Magic's figure there and about 33 % in ``uwb_lna`` with eight spirals, so it is refused and every row fails. Dropping the model's oxide capacitance also cuts off the substrate branch that hangs from it. At LL's drain end (80 fF of oxide, 10 fF and 1 kohm of substrate) that branch is 0.66 mS at 4 GHz, about 1.5 kohm across a load near 200 ohm, and about 0.6 dB of gain and its noise drop out of every extracted run.
+     - high
+     - The extraction holds each spiral's metal capacitance, split between its two terminals and tied to the spiral's own substrate node. The model instance carries no oxide capacitance and keeps Rsub in parallel with Csub from that node to VSS.
+     - Not built yet. The lone-spiral test, which holds the terminal capacitance within 15 % and Q at 3.1, 4 and 5 GHz within 10 % of the pi model alone, and a ``signoff run`` that must accept the extraction of ``lna_input`` come with the spiral extraction of ``lna_input`` (``yucsize:review:DR16``).
+   * - DR17
+     - The halves cannot be mirror images across the common-centroid pair
+     - For a mirror about the centre line to map half P onto half N, M1P needs units on both sides of the line, so its gate route crosses the line and M1N's gate route, its image, passes the same point on the same layer. Exact images short the two gates, and the drains and sources alike. A one-row ABBA pattern maps A onto A, so the halves are not images of each other at all.
+     - medium
+     - The mirror rule holds outside the M1 array only. Inside it, every net that crosses the centre line does so through a matched pair of crossings, and the balance is judged on the extracted capacitances.
+     - Not built yet. The project's design review of the architecture gives GP at 40.4 fF against GN at 39.4 fF in Magic's extraction of the ``lna_core`` of commit 4473e82. In this release, whose drain tracks are strapped on Metal4, ``signoff run`` gives GP 41.3 fF and GN 40.2 fF. It waits for the balance test, which holds each P and N net's extracted capacitance within 1 % of the node's total capacitance, and for the 40-sample imbalance row (``yucsize:review:DR17``).
+   * - DR18
+     - The CI budget adds up to 63 minutes
+     - With its 10 minute reserve the budget came to 63 minutes against 60. On two cores a three-corner trial needs two rounds, about 4 s in all, so 150 trials need about 10 minutes where 8 were booked, and the four sizing faults each rebuild views, layout and extraction before their benches. The bench line was booked high, since the transients of the three corners come to about 970 CPU-seconds, about 8 minutes on two cores.
+     - medium
+     - Refinement is given 10 minutes, benches 12 and faults 9, so the table adds up to 60 with the 10 minute reserve. One trial and one fault build are timed on two cores, and the trial count is set to what fits.
+     - Partly built. ``.ci/run`` prints the wall time of each step. The timing of one refinement trial and one fault build on two cores waits for the refinement and the sizing faults (``yucsize:review:DR18``).
+   * - DR19
+     - Equation 7 was to be checked at resonance, and lacks gamma
+     - Equation 7 gives the noise factor at the optimum source reactance, not at resonance. At gm = 31.4 mS, alpha = 0.8, gamma = 1.2, delta = 2.4, Cgs = 260 fF, Rs = 50 ohm, 4 GHz and Cex = 0, the model at resonance gives F - 1 = 0.414 and Equation 7 gives 0.293, so a correct tool misses its own invariant by 41 %. As printed, Equation 7 also has no gamma, which puts F - 1 low by that factor (0.244 here).
+     - high
+     - The tool codes Equation 7 with gamma and says so. The independent evaluation gives the noise factor minimized over the source reactance, which is held to Equation 7, and the noise factor at resonance, which is the predicted NF and is compared with the noise bench at c = 0 and at \|c\| = 0.4. The phase convention of the correlation is written down with the current directions.
+     - Not built yet. The Equation 7 test against the minimized model, at points that include Cex = 0 and Cex = 240 fF (where the correlation fault moves F - 1 by 12 % and 26 %), and the predicted NF against ``.noise`` of a half circuit come with the noise equations and the three-corner device tables (``yucsize:review:DR19``).
+   * - DR20
+     - The kit's noise model is correlated, with the opposite phase
+     - The plan took the PSP model as uncorrelated because a device's listed noise sources added up to its total, but the model correlates them through an internal node that one listed source drives, and it reports \|c\| = 0.47 at M1's bias (cigid). A lone-device probe at 4 GHz, with M1 at 2.55 mA and its drain at AC ground, gives 4.22e-22 A^2/Hz of drain noise with the gate AC-shorted, 4.89e-22 with a 2.75 nH inductor and 3.75e-22 with 61 fF. The kit's c is thus about -j0.47 in the plan's convention, the opposite of the +j0.4 of the printed Equation 7. At the worked point the tool would predict that correlation raises F - 1 at resonance by 17 % (0.549 against 0.469 at c = 0), while the kit lowers it by 17 % (0.390).
+     - high
+     - The Equation 7 test keeps c = +j0.4, and the plan states that this is the opposite of the kit's phase. The predicted NF takes the kit's gamma, delta and c from sid, sig and cigid, with the phase coded as c = -j cigid, because cigid is clipped to 0 to 1 and carries no sign. A test holds the tool's device noise model against ngspice at the probe's three gate terminations within 10 %, where the flipped phase is about 20 % off, and a second correlation fault entry flips the phase.
+     - Not built yet. The probe as a test, which requires the capacitive case to be the quieter, the device-model test against the probe and the second correlation fault entry come with the noise equations and the three-corner device tables (``yucsize:review:DR20``).
+   * - DR21
+     - The predicted NF leaves out the losses that set it
+     - The plan used the device model's noise factor at resonance as the block's predicted NF. At the Q = 15 sizing at ss_hot the device alone gives F - 1 of about 0.26, Lg's loss takes it to 0.65, the 5 kohm Rg to 0.88 and the whole half circuit to about 1.40 (3.8 dB). A correct tool would then miss its own factor-of-2 comparison with the noise bench by a factor of 5.
+     - high
+     - The predicted NF is the noise factor of the whole half circuit, with every lossy element (Rg, Cgd, the pad and gate capacitance, the cascode and the load) taken at its maximum over the band. The device model carries only the Equation 7 invariant.
+     - Not built yet. The test of the predicted NF against ``.noise`` of the same half circuit comes with the noise equations and the three-corner device tables (``yucsize:review:DR21``).
+   * - DR22
+     - The NF invariant is an identity
+     - The minimized device model equals Equation 7 for every sizing to 1e-15, even with omega_T Ls 10 % off, because Ls moves only the optimum X. Held that way, the invariant can never refuse a sizing. The figure that matters is the noise at the sized network's own X, 0.261 against 0.179 from Equation 7 at the Q = 15 point and 0.414 against 0.293 at the worked point.
+     - medium
+     - F - 1 is quadratic in X for any c and any Ls, so the split into Equation 7 + gn (X - Xopt)^2 refuses nothing and is only printed. The predicted NF is tied to Equation 7 through its own code. With the losses, Rg, Cgd and the cascode's noise off and the device at c = +j0.4, the half-circuit noise code minimized over X must give Equation 7 within 1 % at every corner with that corner's table values.
+     - Not built yet. The reduction test at tt, ss_hot and ff_cold comes with the noise equations and the three-corner device tables (``yucsize:review:DR22``).
+   * - DR23
+     - The cascade check with an ideal mixer cannot fail
+     - A noiseless, linear mixer zeroes the second terms of Equations 1 and 2, so Friis and the simulated cascade both return the LNA's own NF and IIP3 for any G. A tool that takes 17.5 dB as a linear gain, forgets to square the voltage gain or doubles it shows no error. The plan's G, the squared voltage gain from the LNA's input, is also four times too large, because Friis needs G against the source EMF. With F1 = 2.40, 17.5 dB of gain and a mixer of 19 dB NF referred to 100 ohm, G = 56.2 gives a cascade NF of 5.8 dB where the correct G = 14.0 gives 9.0 dB.
+     - high
+     - G = \|vout / vs\|^2 with EMF intercept amplitudes. The cascade bench uses a behavioural mixer with a conversion gain, an input noise voltage and a cubic term near the LNA's own. The mixer's intercept at its gate is \|vout / vs\| times the LNA's EMF intercept, because an intercept set from the voltage gain of Equation 4 lets a halved G move the cascade IIP3 by only 0.46 dB. G doubled or halved then moves the cascade NF by 1.35 to 2.3 dB and IIP3 by 1.25 to 1.76 dB. The bench runs at tt, because at 85 C the mixer's noise resistor alone moves F2 by 0.9 dB.
+     - Not built yet. The Friis test with G doubled and halved, each of which must move both NF and IIP3 by more than 0.5 dB, and the cascade bench against the simulated LNA come with the cascade code and the cascade bench with the behavioural mixer (``yucsize:review:DR23``).
+   * - DR24
+     - S11 binds together with NF
+     - The plan concluded from its joint-corner estimates that S11 does not bind. In each of the four sizings S11 ends on its -12.5 dB bound, so the optimizer trades it against NF, and the Q = 15 sizing has no slack on either row before extraction.
+     - medium
+     - S11 and NF at ss_hot are treated as binding together, and both are tracked through closure after extraction. The yucsize architecture gives the NF cost of each dB of S11 margin in its section Budgets.
+     - Not built yet. It waits for the datasheet's table of predicted and extracted S11 and NF at every corner (``yucsize:review:DR24``).
 
-The two figures of case 2 follow from the envelope 1 - exp(-t / 120 ns): it reaches 10^(-1/20) of final at 120 ln(1 / 0.109) = 266 ns, and 10^(-1/20) of its value at 200 ns at 154 ns.
+The two figures of DR13 follow from the envelope 1 - exp(-t / 120 ns): it reaches 10^(-1/20) of final at 120 ln(1 / 0.109) = 266 ns, and 10^(-1/20) of its value at 200 ns at 154 ns.

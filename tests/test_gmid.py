@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yucsize import gmid, spec
+from yucsize import gmid, ngspice, spec
 from yucsize.errors import InputError
 
 CASES = Path(__file__).resolve().parent / "cases" / "gmid"
@@ -123,7 +123,7 @@ def test_wrong_column_count_is_named():
 def test_ngspice_error_in_log_is_named():
     say("reading an ngspice log with an error")
     with pytest.raises(InputError, match="ngspice_error.txt") as caught:
-        gmid.check_log(CASES / "ngspice_error.txt")
+        ngspice.check_log(CASES / "ngspice_error.txt")
     assert "no such vector" in caught.value.problem
 
 

@@ -3,17 +3,14 @@
 import json
 import math
 import os
-import re
 import sys
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import kit, spec
+from . import kit, ngspice, spec
 from .errors import InputError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -29,17 +26,6 @@ VGS_STEP_V = 0.005
 POINTS = round(VGS_STOP_V / VGS_STEP_V) + 1
 HEADER = ["v-sweep", "id", "gm"]
 OUTPUT = "sweep.txt"
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
-WARNING_LINE = re.compile(r"^\s*warning\b", re.IGNORECASE)
-
-
-class BatchNgspice(NGspiceSimulator):
-    """NGspiceSimulator in the kit's own ngspice mode."""
-
-    # Run without spicelib's default ngbehavior=kiltpsa because its PSPICE
-    # mode turns the kit's .lib sections into plain includes and the model load fails.
-    _compatibility_mode = None
 
 
 @dataclass(frozen=True)
@@ -100,75 +86,16 @@ def render_deck(corner, vds_v, finger_w_um, fingers):
     )
 
 
-@contextmanager
-def kit_environment():
-    """Swap the ngspice environment into os.environ for one run."""
-    # Set the variables here because spicelib passes no env to its subprocess
-    # and the login shell may name another kit in PDK.
-    saved = dict(os.environ)
-    os.environ.update(kit.ngspice_env())
-    try:
-        yield
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
-
-
-def check_log(path):
-    """Refuse a run whose ngspice log reports an error."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
-    for line in lines:
-        if ERROR_LINE.match(line):
-            raise InputError(path, f"ngspice reports {line.strip()!r}")
-    return [line.strip() for line in lines if WARNING_LINE.match(line)]
-
-
-def read_table(path, points=POINTS):
-    """Parse the wrdata columns VGS, ID and gm, all rows present and numeric."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, "is missing; the sweep wrote no output") from None
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise InputError(path, "is empty")
-
-    # Check the header
-    number, header = lines[0]
-    if header != HEADER:
-        raise InputError(path, f"line {number} should be the header {' '.join(HEADER)}, found {' '.join(header)!r}")
-
-    # Parse the rows
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(HEADER):
-            raise InputError(path, f"line {number} has {len(fields)} columns, expected {len(HEADER)}")
-        row = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise InputError(path, f"line {number}: {field!r} is not a number")
-            row.append(value)
-        rows.append(row)
-
-    # Check the point count and order
-    if len(rows) != points:
-        raise InputError(path, f"holds {len(rows)} points, the sweep asked for {points}")
-    data = np.array(rows)
+def rising(data, path):
+    """Refuse sweep data whose VGS does not rise from row to row."""
     if np.any(np.diff(data[:, 0]) <= 0):
         raise InputError(path, "VGS does not rise from row to row")
     return data
+
+
+def read_table(path, points=POINTS):
+    """Parse the wrdata columns VGS, ID and gm, all rows present."""
+    return rising(ngspice.read_columns(path, HEADER, points), path)
 
 
 def write_table(table, path):
@@ -208,27 +135,12 @@ def sweep(corner_name="tt", vds_v=VDS_V, finger_w_um=FINGER_W_UM, fingers=FINGER
     folder = kit.prepare_run_dir(folder or BUILD / f"run_{corner.name}")
     table_path = Path(table_path or BUILD / f"{DEVICE}_{corner.name}.json")
 
-    # Write the deck and clear old results
+    # Write the deck and run it
     deck = folder / f"gmid_{corner.name}.sp"
     deck.write_text(render_deck(corner, vds_v, finger_w_um, fingers))
+    data, warnings = ngspice.run(deck, folder, OUTPUT, HEADER, POINTS)
     output = folder / OUTPUT
-    log = deck.with_suffix(".log")
-    console = deck.with_suffix(".exe.log")
-    for stale in (output, log, console):
-        stale.unlink(missing_ok=True)
-
-    # Run ngspice in batch mode
-    with kit_environment():
-        code = BatchNgspice.run(deck.resolve(), cwd=folder, exe_log=True)
-
-    # Check the logs, then the data
-    warnings = []
-    for path in (console, log):
-        if path.exists():
-            warnings += check_log(path)
-    if code != 0:
-        raise InputError(log, f"ngspice exited with code {code}")
-    data = read_table(output)
+    rising(data, output)
     if np.any(data[:, 1] <= 0):
         raise InputError(output, "drain current is not positive over the whole sweep")
 

@@ -1,10 +1,12 @@
 """Sizing record."""
 
+import math
 import os
 from pathlib import Path
 
 import yaml
 
+from . import spec
 from .errors import InputError
 from .spec import ROOT, read_yaml
 
@@ -42,6 +44,34 @@ def load(path=RECORD):
         if entry["l_um"] < L_MIN_UM - 1e-9:
             raise InputError(path, f"{name}.l_um {entry['l_um']} is below the kit's {L_MIN_UM} um")
     return data
+
+
+def half_currents(data, path=RECORD, corners=None):
+    """The whole-device current of one half at every corner of the list, in mA."""
+    names = list(corners) if corners is not None else list(spec.load_corners())
+    try:
+        currents = data["bias"]["half"]["id_ma"]
+    except (KeyError, TypeError):
+        raise InputError(path, "has no bias.half.id_ma, the current of one half at each corner") from None
+    if not isinstance(currents, dict):
+        raise InputError(path, f"bias.half.id_ma must map corners to currents, not {currents!r}")
+    unknown = sorted(set(map(str, currents)) - set(names))
+    if unknown:
+        raise InputError(path, f"bias.half.id_ma names corners that the corner list lacks: {', '.join(unknown)}")
+    result = {}
+    for name in names:
+        value = currents.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(path, f"bias.half.id_ma.{name} must be a positive current in mA, not {value!r}")
+        result[name] = float(value)
+    return result
+
+
+def highest_current(data, path=RECORD, corners=None):
+    """The corner at which one half draws the most current, and that current in mA."""
+    currents = half_currents(data, path, corners)
+    name = max(currents, key=currents.get)
+    return name, currents[name]
 
 
 def write(path, data, header):

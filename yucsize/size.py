@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from . import gmid, ngspice, spec
 from . import record as sizing
 from .errors import InputError
 
@@ -12,6 +14,11 @@ GM_ID = 12.0
 UNITS = 4
 DUMMY_FINGERS = 2
 DUMMY_COUNT = 2
+REPLICA_FINGERS = 4
+BUILD = spec.ROOT / "build" / "size"
+OUT = spec.ROOT / "build" / "views" / "sizing.yaml"
+HALF_OUTPUT = "half.txt"
+HALF_HEADER = ["vdd", "id", "vb", "vcas"]
 
 REASONS = {
     "M1": (
@@ -29,34 +36,83 @@ REASONS = {
         "One dummy of two fingers at each end of the M1 row, at the units' finger width, so that every unit "
         "of the pair sees the same poly on both sides."
     ),
+    "half": (
+        "The current of one half at each corner, from an operating-point run of M1 and M2 as recorded. M1's "
+        "gate is fed by a diode-connected slice of M1 (replica_fingers of its fingers) carrying the core current "
+        "divided by ratio, with VCAS and the drain at the corner's VDD. The layout sizes every DC wire and via "
+        "array for the highest of these currents."
+    ),
 }
 
 
-def size(table, current_a):
-    """Size M1, M2 and the dummies from the tt table."""
+def significant(value, digits=3):
+    """Round to a number of significant figures, so a rebuild elsewhere writes the same text."""
+    return float(f"{value:.{digits}g}")
+
+
+def render_half(corner, devices, current_a):
+    """The operating-point deck of one half under replica bias at one corner."""
+    m1, m2 = devices["M1"], devices["M2"]
+    finger_w_um = m1["w_um"] / m1["fingers"]
+    environment = Environment(loader=FileSystemLoader(gmid.TEMPLATES), undefined=StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template("half_op.sp.j2").render(
+        corner=corner.name, mos=corner.mos, temp_c=f"{corner.temp_c:g}", vdd_v=f"{corner.vdd_v:g}",
+        model=m1["model"], l_um=f"{m1['l_um']:g}",
+        iref_a=f"{current_a * REPLICA_FINGERS / m1['fingers']:.6g}",
+        replica_w_um=f"{finger_w_um * REPLICA_FINGERS:g}", replica_fingers=REPLICA_FINGERS,
+        m1_w_um=f"{m1['w_um']:g}", m1_fingers=m1["fingers"], m2_w_um=f"{m2['w_um']:g}", m2_fingers=m2["fingers"],
+        output=HALF_OUTPUT)
+
+
+def half_currents(devices, current_a, folder=BUILD):
+    """Simulate one half at every corner and return its current in mA by corner."""
+    currents = {}
+    for corner in spec.load_corners().values():
+        run = Path(folder) / f"half_{corner.name}"
+        run.mkdir(parents=True, exist_ok=True)
+        deck = run / f"half_{corner.name}.sp"
+        deck.write_text(render_half(corner, devices, current_a))
+        data, _ = ngspice.run(deck, run, HALF_OUTPUT, HALF_HEADER, rows=1)
+        supply, drain_a, vb, vcas = data[0]
+        if not drain_a > 0:
+            raise InputError(run / HALF_OUTPUT, f"the half draws {drain_a!r} A, not a positive current")
+        print(f"  {corner.name}: {drain_a * 1e3:.4f} mA at VDD {supply:g} V, VB {vb:.4f} V, M1 drain {vcas:.4f} V", flush=True)
+        currents[corner.name] = significant(drain_a * 1e3)
+    return currents
+
+
+def size(table, current_a, folder=BUILD):
+    """Size M1, M2 and the dummies from the tt table, then simulate one half at every corner."""
     first = gmid.pick(table, current_a, GM_ID, gmid.FINGER_W_UM, 2 * UNITS)
 
     # Re-read the bias at the rounded width
     bias = gmid.pick(table, current_a, finger_w_um=gmid.FINGER_W_UM, units=2 * UNITS,
                      id_per_um=current_a / first.w_um)
     device = {"model": gmid.DEVICE, "l_um": gmid.LENGTH_UM}
+    devices = {
+        "M1": {**device, "w_um": first.w_um, "fingers": first.fingers, "units": UNITS},
+        "M2": {**device, "w_um": first.w_um, "fingers": first.fingers},
+        "dummy": {**device, "w_um": DUMMY_FINGERS * gmid.FINGER_W_UM, "fingers": DUMMY_FINGERS, "count": DUMMY_COUNT},
+    }
+    print("simulating one half under replica bias at each corner", flush=True)
     return {
         "block": "uwb_lna",
         "kit": "ihp-sg13g2",
-        "devices": {
-            "M1": {**device, "w_um": first.w_um, "fingers": first.fingers, "units": UNITS},
-            "M2": {**device, "w_um": first.w_um, "fingers": first.fingers},
-            "dummy": {**device, "w_um": DUMMY_FINGERS * gmid.FINGER_W_UM, "fingers": DUMMY_FINGERS, "count": DUMMY_COUNT},
-        },
+        "devices": devices,
         "bias": {
             "M1": {
                 "corner": table.corner,
-                "id_ma": round(current_a * 1e3, 4),
+                "id_ma": significant(current_a * 1e3),
                 "target_gm_id": GM_ID,
-                "gm_id": round(bias.gm_id, 3),
-                "gm_ms": round(bias.gm_id * current_a * 1e3, 3),
-                "vgs_v": round(bias.vgs_v, 4),
+                "gm_id": significant(bias.gm_id),
+                "gm_ms": significant(bias.gm_id * current_a * 1e3),
+                "vgs_v": significant(bias.vgs_v),
                 "vds_v": table.vds_v,
+            },
+            "half": {
+                "replica_fingers": REPLICA_FINGERS,
+                "ratio": significant(first.fingers / REPLICA_FINGERS),
+                "id_ma": half_currents(devices, current_a, folder),
             },
         },
         "reasons": REASONS,
@@ -66,17 +122,20 @@ def size(table, current_a):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yucsize.size", description="Write the sizing record from the gm/ID table.")
     parser.add_argument("--table", default=str(gmid.BUILD / f"{gmid.DEVICE}_tt.json"))
-    parser.add_argument("--out", default=str(sizing.RECORD))
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--runs", default=str(BUILD), help="folder for the whole-device run folders")
     args = parser.parse_args(argv)
     try:
         print(f"reading {args.table}", flush=True)
         table = gmid.load_table(args.table)
         current = gmid.core_current_a()
         print(f"sizing M1 for {current * 1e3:g} mA at gm/ID {GM_ID:g} S/A", flush=True)
-        data = size(table, current)
+        data = size(table, current, args.runs)
         header = [
-            "uwb_lna sizing record, generated by python -m yucsize.size (yucsize/size.py) from the tt gm/ID sweep.",
-            "Edit the generator, not this file. The equation core replaces the first pick of M1 later.",
+            "uwb_lna sizing record, generated by python -m yucsize.size (yucsize/size.py) from the tt gm/ID sweep",
+            "and a whole-device run of one half at each corner. make size writes it to build/views/, and",
+            "make commit-views copies it to design/uwb_lna/. Edit the generator, not this file.",
+            "The equation core replaces the first pick of M1 later.",
         ]
         path = sizing.write(Path(args.out), data, header)
         sizing.load(path)

@@ -15,6 +15,7 @@ from .errors import InputError
 from .spec import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
+BUILT = ROOT / "build" / "views"
 DESIGN = ROOT / "design" / "uwb_lna"
 CELLS = ROOT / "cells"
 
@@ -64,21 +65,23 @@ def netlist(schematic, out):
 
     # Drop the absolute path, so the netlist is the same in every clone
     lines = [line for line in text.splitlines() if not line.startswith("** sch_path:")]
-    header = f"* {schematic.stem}, netlisted by xschem from {schematic.relative_to(ROOT)} (python -m yucsize.views)"
+    header = f"* {schematic.stem}, netlisted by xschem from {schematic.name} by python -m yucsize.views"
     return write_atomic(out, "\n".join([header, *lines]) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yucsize.views", description="Write the schematics and their netlists.")
     parser.add_argument("--record", default=str(sizing.RECORD))
+    parser.add_argument("--out", default=str(BUILT), help="folder for the schematics and their netlists")
     args = parser.parse_args(argv)
+    out = Path(args.out)
     try:
         print(f"reading {args.record}", flush=True)
         record = sizing.load(args.record)
-        schematic = write_atomic(DESIGN / "lna_core.sch", render_lna_core(record))
-        print(f"wrote {schematic.relative_to(ROOT)}", flush=True)
-        spice = netlist(schematic, CELLS / "lna_core.spice")
-        print(f"netlisted {spice.relative_to(ROOT)}", flush=True)
+        schematic = write_atomic(out / "lna_core.sch", render_lna_core(record))
+        print(f"wrote {schematic}", flush=True)
+        spice = netlist(schematic, out / "lna_core.spice")
+        print(f"netlisted {spice}", flush=True)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -19,6 +19,8 @@ LAYERS = {
     "Metal2": (10, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
@@ -27,7 +29,11 @@ CUTS = {
     "Cont": (160, 180, 70),
     "Via1": (190, 220, 50),
     "Via2": (190, 220, 50),
+    "Via3": (190, 220, 50),
 }
+
+# Wider via spacing for arrays of more than 3 rows and more than 3 columns (V1.b1, Vn.b1)
+ARRAY_SPACE = {"Via1": 290, "Via2": 290, "Via3": 290}
 GRID = 5
 
 
@@ -41,6 +47,12 @@ class Box:
     bottom: int
     right: int
     top: int
+
+    def width(self):
+        return self.right - self.left
+
+    def height(self):
+        return self.top - self.bottom
 
     def db(self):
         return db.Box(self.left, self.bottom, self.right, self.top)
@@ -67,11 +79,17 @@ class Drawing:
         self.top.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(x, y)))
 
     def cuts(self, name, left, bottom, right, top):
-        """Fill a box with an array of cuts at minimum pitch, centred."""
+        """Fill a box with an array of cuts at minimum pitch, centred, and return the cut count."""
         size, space, _ = CUTS[name]
+        columns = max(1, (right - left + space) // (size + space))
+        rows = max(1, (top - bottom + space) // (size + space))
+
+        # Spread a large array to its own spacing
+        if columns > 3 and rows > 3 and name in ARRAY_SPACE:
+            space = ARRAY_SPACE[name]
+            columns = max(1, (right - left + space) // (size + space))
+            rows = max(1, (top - bottom + space) // (size + space))
         pitch = size + space
-        columns = max(1, (right - left + space) // pitch)
-        rows = max(1, (top - bottom + space) // pitch)
         x0 = snap(left + (right - left - (columns * pitch - space)) / 2)
         y0 = snap(bottom + (top - bottom - (rows * pitch - space)) / 2)
         for column in range(columns):
@@ -79,6 +97,7 @@ class Drawing:
                 x = x0 + column * pitch
                 y = y0 + row * pitch
                 self.rect(name, x, y, x + size, y + size)
+        return columns * rows
 
     def via(self, name, x, y, width, height, lower, upper):
         """A via array over a box centred at x, y, with both metals enclosing it."""
@@ -87,7 +106,7 @@ class Drawing:
         right, top = left + snap(width), bottom + snap(height)
         self.rect(lower, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
         self.rect(upper, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
-        self.cuts(name, left, bottom, right, top)
+        return self.cuts(name, left, bottom, right, top)
 
     def nmos(self, w_um, l_um, fingers):
         """The kit's nmos PCell variant for a total width and finger count."""

@@ -17,12 +17,15 @@ GATE_BUS_HEIGHT = 600
 GATE_BUS_PITCH = 1000
 SOURCE_BUS_START = 600
 SOURCE_BUS_HEIGHT = 1600
-SOURCE_BUS_PITCH = 2000
+SOURCE_BUS_SPACE = 400
 TRACK_MARGIN = 100
 TRACK_SPACE = 300
 RING_WIDTH = 600
 RING_CLEARANCE = 800
 PSD_OVERLAP = 100
+
+# What route_row keeps of each device's strips
+DRAWN = ("contacts", "source_strip", "source_via", "drain_strip", "drain_via1", "drain_via2")
 
 
 @dataclass
@@ -39,12 +42,18 @@ class Unit:
 
 @dataclass
 class Row:
-    """A routed row of MOS units and the boxes of its buses."""
+    """A routed row of MOS units, the boxes of its buses and what was drawn per device.
+
+    drawn maps each device to its strips as drawn: probe points of the
+    source and drain strips, and the boxes and cut counts of their contacts
+    and vias, for the DC branch list.
+    """
 
     units: list
     y: int
     height: int
     buses: dict = field(default_factory=dict)
+    drawn: dict = field(default_factory=dict)
 
     @property
     def left(self):
@@ -115,9 +124,9 @@ def gate_bus_box(row, index):
     return bottom, bottom + GATE_BUS_HEIGHT
 
 
-def source_bus_box(row, index):
-    top = row.y - SOURCE_BUS_START - index * SOURCE_BUS_PITCH
-    return top - SOURCE_BUS_HEIGHT, top
+def source_bus_box(row, index, height=SOURCE_BUS_HEIGHT):
+    top = row.y - SOURCE_BUS_START - index * (height + SOURCE_BUS_SPACE)
+    return top - height, top
 
 
 def track_box(row, index, count):
@@ -127,13 +136,15 @@ def track_box(row, index, count):
     return bottom, bottom + height
 
 
-def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=None):
+def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=None, source_height=SOURCE_BUS_HEIGHT):
     """Wire every unit of a row to its buses.
 
-    Each bus list holds (name, devices) pairs. Gate buses lie on Metal2 above
-    the row, source buses on Metal2 below it, and drain tracks on Metal3 over
-    the Activ. Dummy units (device D) have every strip and the gate tied down
-    to tie_bottom, where the guard ring's Metal1 lies.
+    Each bus list holds (name, devices, slot) entries. Gate buses lie on
+    Metal2 above the row, source buses on Metal2 below it, and drain tracks
+    on Metal3 over the Activ, each in its slot counted from the row outward
+    (tracks from the bottom, sharing the row's height). Buses of devices that
+    do not overlap may share a slot. Dummy units (device D) have every strip
+    and the gate tied down to tie_bottom, where the guard ring's Metal1 lies.
     """
     y, height = row.y, row.height
 
@@ -160,16 +171,17 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
         chosen = [unit for unit in row.units if unit.device in devices]
         return min(unit.x for unit in chosen), max(unit.right for unit in chosen)
 
-    for index, (name, devices) in enumerate(gate_buses):
-        bottom, top = gate_bus_box(row, index)
+    for name, devices, slot in gate_buses:
+        bottom, top = gate_bus_box(row, slot)
         left, right = span(devices)
         row.buses[name] = ("Metal2", Box(left, bottom, right, top))
-    for index, (name, devices) in enumerate(source_buses):
-        bottom, top = source_bus_box(row, index)
+    for name, devices, slot in source_buses:
+        bottom, top = source_bus_box(row, slot, source_height)
         left, right = span(devices)
         row.buses[name] = ("Metal2", Box(left, bottom, right, top))
-    for index, (name, devices) in enumerate(drain_tracks):
-        bottom, top = track_box(row, index, len(drain_tracks))
+    tracks = 1 + max(slot for _, _, slot in drain_tracks)
+    for name, devices, slot in drain_tracks:
+        bottom, top = track_box(row, slot, tracks)
         left, right = span(devices)
         row.buses[name] = ("Metal3", Box(left, bottom, right, top))
 
@@ -177,9 +189,9 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
     for unit in row.units:
         if unit.device == "D":
             continue
-        gate_name = next(name for name, devices in gate_buses if unit.device in devices)
-        source_name = next(name for name, devices in source_buses if unit.device in devices)
-        drain_name = next(name for name, devices in drain_tracks if unit.device in devices)
+        gate_name = next(name for name, devices, _ in gate_buses if unit.device in devices)
+        source_name = next(name for name, devices, _ in source_buses if unit.device in devices)
+        drain_name = next(name for name, devices, _ in drain_tracks if unit.device in devices)
         centre = (unit.x + unit.right) // 2
         gate_bus = row.buses[gate_name][1]
         gate_y = (gate_bus.bottom + gate_bus.top) // 2
@@ -189,16 +201,23 @@ def route_row(drawing, row, gate_buses, source_buses, drain_tracks, tie_bottom=N
         source_bus = row.buses[source_name][1]
         source_y = (source_bus.bottom + source_bus.top) // 2
         track = row.buses[drain_name][1]
+        drawn = row.drawn.setdefault(unit.device, {key: [] for key in DRAWN})
         for number, (left, right) in enumerate(unit.strips):
             strip_centre = (left + right) // 2
+            drawn["contacts"].append((left, y, right, y + height))
             if number % 2 == 0:
                 drawing.rect("Metal1", strip_centre - STRIP // 2, source_y, strip_centre + STRIP // 2, y + height)
-                drawing.via("Via1", strip_centre, source_y, 190, 190, "Metal1", "Metal2")
+                count = drawing.via("Via1", strip_centre, source_y, 190, 190, "Metal1", "Metal2")
+                drawn["source_strip"].append((strip_centre, (source_bus.top + y) // 2))
+                drawn["source_via"].append(((strip_centre - 200, source_y - 200, strip_centre + 200, source_y + 200), count))
             else:
                 drawing.rect("Metal1", strip_centre - STRIP // 2, y, strip_centre + STRIP // 2, y + height)
                 drawing.rect("Metal2", strip_centre - STRIP // 2, y, strip_centre + STRIP // 2, y + height)
-                drawing.cuts("Via1", strip_centre - 95, y + 50, strip_centre + 95, y + height - 50)
-                drawing.cuts("Via2", strip_centre - 95, track.bottom + 50, strip_centre + 95, track.top - 50)
+                via1 = (strip_centre - 95, y + 50, strip_centre + 95, y + height - 50)
+                via2 = (strip_centre - 95, track.bottom + 50, strip_centre + 95, track.top - 50)
+                drawn["drain_strip"].append((strip_centre, y + height // 2))
+                drawn["drain_via1"].append((via1, drawing.cuts("Via1", *via1)))
+                drawn["drain_via2"].append((via2, drawing.cuts("Via2", *via2)))
 
     # Draw the bus metal
     for layer, box in row.buses.values():
