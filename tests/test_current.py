@@ -38,12 +38,17 @@ def test_cut_limits_follow_the_kit_table(layer, count, limit_ma):
     assert dc.cut_limit_ma(layer, count) == pytest.approx(limit_ma)
 
 
-@pytest.mark.parametrize("branch", [
-    wire("narrow Metal1", "Metal1", 0.29, 0.36), wire("wide Metal1", "Metal1", 1.0, 1.0),
-    wire("narrow Metal2", "Metal2", 0.25, 0.6), wire("wide Metal3", "Metal3", 1.8, 3.6),
-    wire("strap Metal4", "Metal4", 1.0, 2.0), wire("top", "TopMetal2", 4.0, 64.0),
-    cuts("contacts", "Cont", 7, 2.1), cuts("riser Via2", "Via2", 16, 6.4), cuts("strap Via3", "Via3", 9, 3.6),
-], ids=lambda branch: branch.name)
+def every_limit():
+    """One branch exactly at each limit of the table: each wire narrow and wide, and each cut."""
+    for layer, (least, narrow, narrow_ma, density) in dc.WIRES.items():
+        if narrow:
+            yield wire(f"narrow {layer}", layer, narrow, narrow_ma)
+        yield wire(f"wide {layer}", layer, max(least, narrow) + 1.5, density * (max(least, narrow) + 1.5))
+    for layer, per_cut in dc.CUTS.items():
+        yield cuts(f"{layer} array", layer, 7, 7 * per_cut)
+
+
+@pytest.mark.parametrize("branch", list(every_limit()), ids=lambda branch: branch.name)
 def test_just_past_each_limit_fails(branch):
     under = dc.Branch(branch.name, branch.layer, branch.current_ma * 0.999, branch.width_um, branch.cuts)
     over = dc.Branch(branch.name, branch.layer, branch.current_ma * 1.001, branch.width_um, branch.cuts)
