@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import kit, ngspice, spec
+from . import ngspice, spec
 from .errors import InputError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -132,13 +132,12 @@ def write_table(table, path):
 def sweep(corner_name="tt", vds_v=VDS_V, finger_w_um=FINGER_W_UM, fingers=FINGERS, folder=None, table_path=None):
     """Sweep VGS on one reference device and store its gm/ID table."""
     corner = spec.corner(corner_name)
-    folder = kit.prepare_run_dir(folder or BUILD / f"run_{corner.name}")
+    folder = Path(folder or BUILD / f"run_{corner.name}")
     table_path = Path(table_path or BUILD / f"{DEVICE}_{corner.name}.json")
 
     # Write the deck and run it
-    deck = folder / f"gmid_{corner.name}.sp"
-    deck.write_text(render_deck(corner, vds_v, finger_w_um, fingers))
-    data, warnings = ngspice.run(deck, folder, OUTPUT, HEADER, POINTS)
+    deck = render_deck(corner, vds_v, finger_w_um, fingers)
+    data, warnings = ngspice.run(folder, f"gmid_{corner.name}.sp", deck, OUTPUT, HEADER, POINTS)
     output = folder / OUTPUT
     rising(data, output)
     if np.any(data[:, 1] <= 0):

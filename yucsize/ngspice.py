@@ -94,14 +94,15 @@ def read_columns(path, header, rows=None):
     return np.array(data)
 
 
-def run(deck, folder, output, header, rows=None):
-    """Run one deck in its own folder on one thread and read its wrdata output.
+def run(folder, name, text, output, header, rows=None):
+    """Write a deck into its own run folder, run it on one thread and read its wrdata output.
 
     Returns the data and the warnings of the logs. A nonzero exit, an error
     line in either log, or a missing, short or garbled output is refused.
     """
     folder = kit.prepare_run_dir(folder)
-    deck = Path(deck)
+    deck = folder / name
+    deck.write_text(text)
     output = folder / output
     log = deck.with_suffix(".log")
     console = deck.with_suffix(".exe.log")

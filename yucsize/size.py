@@ -69,10 +69,8 @@ def half_currents(devices, current_a, folder=BUILD):
     currents = {}
     for corner in spec.load_corners().values():
         run = Path(folder) / f"half_{corner.name}"
-        run.mkdir(parents=True, exist_ok=True)
-        deck = run / f"half_{corner.name}.sp"
-        deck.write_text(render_half(corner, devices, current_a))
-        data, _ = ngspice.run(deck, run, HALF_OUTPUT, HALF_HEADER, rows=1)
+        data, _ = ngspice.run(run, f"half_{corner.name}.sp", render_half(corner, devices, current_a), HALF_OUTPUT,
+                              HALF_HEADER, rows=1)
         supply, drain_a, vb, vcas = data[0]
         if not drain_a > 0:
             raise InputError(run / HALF_OUTPUT, f"the half draws {drain_a!r} A, not a positive current")

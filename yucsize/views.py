@@ -16,8 +16,6 @@ from .spec import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILT = ROOT / "build" / "views"
-DESIGN = ROOT / "design" / "uwb_lna"
-CELLS = ROOT / "cells"
 
 PORTS = ["GP", "GN", "SP", "SN", "OUTP", "OUTN", "VCAS", "VSS"]
 

@@ -131,12 +131,10 @@ def single(arrays, name):
 def strip_branches(drawing, name, row, device, strip_ma):
     """The branches that every strip of one device repeats, with each strip as a place."""
     drawn = row.drawn[device]
-    contacts = {count_in(drawing, "Cont", box) for box in drawn["contacts"]}
-    if len(contacts) != 1:
-        raise ValueError(f"{name}: strips hold unequal contact counts {sorted(contacts)}")
+    contacts = single([(box, count_in(drawing, "Cont", box)) for box in drawn["contacts"]], name)
     strip_um = STRIP / 1000
     return [
-        dc.Branch(f"{name} strip contacts", "Cont", strip_ma, cuts=contacts.pop(), places=tuple(drawn["contacts"])),
+        dc.Branch(f"{name} strip contacts", "Cont", strip_ma, cuts=contacts, places=tuple(drawn["contacts"])),
         dc.Branch(f"{name} source strip", "Metal1", strip_ma, width_um=strip_um, axis="x", places=tuple(drawn["source_strip"])),
         dc.Branch(f"{name} source Via1", "Via1", strip_ma, cuts=single(drawn["source_via"], name),
                   places=tuple(box for box, _ in drawn["source_via"])),
