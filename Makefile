@@ -2,8 +2,9 @@
 PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12 /usr/local/bin/python3.12 /usr/bin/python3.12))
 VENV := .venv
 PY := $(VENV)/bin/python
-SOURCES := $(wildcard yucsize/*.py yucsize/layout/*.py yucsize/templates/*)
-TABLE := build/gmid/sg13_lv_nmos_tt.json
+SOURCES := $(wildcard yucsize/*.py yucsize/layout/*.py yucsize/equations/*.py yucsize/templates/*)
+SWEEP_SOURCES := yucsize/gmid.py yucsize/ngspice.py yucsize/kit.py yucsize/spec.py yucsize/templates/gmid_sweep.sp.j2
+TABLES := build/gmid/index.json
 BUILT := build/views
 RECORD := design/uwb_lna/sizing.yaml
 SIZED := $(BUILT)/sizing.yaml
@@ -13,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-.PHONY: all env sweep size views commit-views layout extract check-guard-ring test clean
+.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise test clean
 
 all: env sweep size views layout extract
 
@@ -29,16 +30,16 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # Sweep the devices
-sweep: $(TABLE)
+sweep: $(TABLES)
 
-$(TABLE): $(VENV)/.done $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
+$(TABLES): $(VENV)/.done $(SWEEP_SOURCES) specs/corners.yaml
 	$(PY) -m yucsize.gmid
 
 # Size the block into build/views, beside the committed record
 size: $(SIZED)
 
-$(SIZED): $(TABLE) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
-	$(PY) -m yucsize.size --table $(TABLE) --out $@
+$(SIZED): $(TABLES) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
+	$(PY) -m yucsize.size --tables $(dir $(TABLES)) --out $@
 
 # Write schematics and netlists from the committed record, never from the tables
 views: $(NETLIST)
@@ -65,6 +66,13 @@ extract: layout
 
 check-guard-ring: $(VENV)/.done
 	$(PY) -m yucsize.guard_ring $(GDS)
+
+# Hold the noise equations against their independent evaluations
+check-equation7: $(VENV)/.done
+	$(PY) -m pytest -q -s tests/test_equation7.py::test_equation7_matches_minimized_model
+
+check-device-noise: $(VENV)/.done $(TABLES)
+	$(PY) -m pytest -q -s tests/test_device_noise.py
 
 test: $(VENV)/.done
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status

@@ -27,7 +27,7 @@ First review of the plan
      - ngspice adds TNOM to a resistor's instance temp, so the source sits at 317 K and F - 1 reads low by 290/317. A block at 5.27 dB reads 5.0 dB.
      - medium
      - Noiseless source resistors and F = 1 + input-referred noise / (4 k 290 Rs).
-     - Not built yet. The NF measurement test on a 6 dB pad at 85 C and -40 C comes with the noise bench (``yucsize:review:DR2``).
+     - ``tests/test_measure.py`` runs a 6 dB resistive pad with a noiseless source and load in ngspice and measures it with ``yucsize.measure``. The NF agrees with the pad's analytic NF, 1 + (T / 290 K) (1 / Ga - 1), to better than 0.0001 dB at 85 C (6.7033 dB) and at -40 C (5.3099 dB). The same pad read as output noise over the source's own output noise, with a noisy source at 85 C, gives 5.9994 dB, 0.70 dB off, which the test also shows. The noise bench that uses the measurement is not built yet.
    * - DR3
      - M1 width cut survives a derived replica
      - With Mb derived from M1, cutting M1 also cuts Mb, the current density holds and gain and NF barely move.
@@ -45,7 +45,7 @@ First review of the plan
      - Flipping the 2|c|p alpha chi term moves F by 0.19 % at p = 0.55, inside the 1 % tolerance.
      - medium
      - The fault negates the term where it appears, and the test compares F - 1 with an independent evaluation at points that include Cex = 0.
-     - Not built yet (``yucsize:review:DR5``).
+     - ``tests/test_equation7.py::test_equation7_matches_minimized_model`` holds Equation 7 against the minimized device model at eight fixed points, among them Cex = 0 and Cex = 240 fF. The ``correlation_sign`` fault negates the term and is caught by ``make check-equation7`` in ``signoff run`` (F - 1 moves from 0.293 to 0.328 at Cex = 0 and from 0.526 to 0.389 at Cex = 240 fF).
    * - DR6
      - NMOS DAC cannot feed the NMOS replica
      - NMOS sinks and a diode-connected NMOS Mb both sink current at VB, so VB sits at 0 V. With a PMOS mirror added, a unit's VDS at ss_hot and 1.08 V fell to 0.134 V.
@@ -57,7 +57,7 @@ First review of the plan
      - The model's operating-point cgs and cgd leave out overlap, so omega_T reads three times too high and a network sized to -14.1 dB reads -9.8 dB.
      - medium
      - The tables store Cgs = cgs + cgsol and Cgd = cgd + cgdol.
-     - Not built yet. This release sweeps only id and gm at tt. The Cgg and Cgd test against an AC Y-parameter run comes with the three-corner tables (``yucsize:review:DR7``).
+     - ``tests/test_gmid.py::test_capacitances_match_y_parameters`` holds the tables' Cgg and Cgd, overlaps included, against an AC run at 100 MHz within 5 % for sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold. They agree within 0.1 % (sg13_lv_nmos at tt, 88 fingers, VGS 0.551 V: Cgg 259.84 fF, Cgd 91.64 fF in both). The test also shows that the intrinsic values alone miss.
    * - DR8
      - S11 worst corner is ff_cold
      - A network sized at tt to -14.1 dB reads -10.3 dB at ff_cold, and per-parameter bands can break omega_T Ls = Rs jointly.
@@ -145,31 +145,31 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - Equation 7 gives the noise factor at the optimum source reactance, not at resonance. At gm = 31.4 mS, alpha = 0.8, gamma = 1.2, delta = 2.4, Cgs = 260 fF, Rs = 50 ohm, 4 GHz and Cex = 0, the model at resonance gives F - 1 = 0.414 and Equation 7 gives 0.293, so a correct tool misses its own invariant by 41 %. As printed, Equation 7 also has no gamma, which puts F - 1 low by that factor (0.244 here).
      - high
      - The tool codes Equation 7 with gamma and says so. The independent evaluation gives the noise factor minimized over the source reactance, which is held to Equation 7, and the noise factor at resonance, which is the predicted NF and is compared with the noise bench at c = 0 and at \|c\| = 0.4. The phase convention of the correlation is written down with the current directions.
-     - Not built yet. The Equation 7 test against the minimized model, at points that include Cex = 0 and Cex = 240 fF (where the correlation fault moves F - 1 by 12 % and 26 %), and the predicted NF against ``.noise`` of a half circuit come with the noise equations and the three-corner device tables (``yucsize:review:DR19``).
+     - ``tests/test_equation7.py`` codes Equation 7 with gamma and holds it against the device model minimized over X at c = +j0.4, within 1 % at eight fixed points, among them Cex = 0 and Cex = 240 fF (0.293 and 0.526), where the correlation fault moves F - 1 to 0.328 and 0.389. The same test gives 0.414 and 0.549 at resonance and shows that the printed form is low by exactly gamma. ``tests/test_half_noise.py`` holds the predicted NF against ``.noise`` of a half circuit (DR21).
    * - DR20
      - The kit's noise model is correlated, with the opposite phase
      - The plan took the PSP model as uncorrelated because a device's listed noise sources added up to its total, but the model correlates them through an internal node that one listed source drives, and it reports \|c\| = 0.47 at M1's bias (cigid). A lone-device probe at 4 GHz, with M1 at 2.55 mA and its drain at AC ground, gives 4.22e-22 A^2/Hz of drain noise with the gate AC-shorted, 4.89e-22 with a 2.75 nH inductor and 3.75e-22 with 61 fF. The kit's c is thus about -j0.47 in the plan's convention, the opposite of the +j0.4 of the printed Equation 7. At the worked point the tool would predict that correlation raises F - 1 at resonance by 17 % (0.549 against 0.469 at c = 0), while the kit lowers it by 17 % (0.390).
      - high
      - The Equation 7 test keeps c = +j0.4, and the plan states that this is the opposite of the kit's phase. The predicted NF takes the kit's gamma, delta and c from sid, sig and cigid, with the phase coded as c = -j cigid, because cigid is clipped to 0 to 1 and carries no sign. A test holds the tool's device noise model against ngspice at the probe's three gate terminations within 10 %, where the flipped phase is about 20 % off, and a second correlation fault entry flips the phase.
-     - Not built yet. The probe as a test, which requires the capacitive case to be the quieter, the device-model test against the probe and the second correlation fault entry come with the noise equations and the three-corner device tables (``yucsize:review:DR20``).
+     - ``tests/test_device_noise.py`` runs the probe at tt with M1 at 2.55 mA and 4 GHz: ngspice gives 4.24e-22, 4.82e-22 and 3.84e-22 A^2/Hz with the gate shorted, on 2.74 nH and on 58.5 fF, so the capacitive case is the quieter. The device noise model with c = -j cigid gives 4.16e-22, 4.56e-22 and 3.82e-22, each within 10 %, and the flipped phase is 21 % and 19 % off in the inductive and capacitive cases. The ``correlation_phase`` fault sets c = +j cigid and is caught by ``make check-device-noise`` in ``signoff run``.
    * - DR21
      - The predicted NF leaves out the losses that set it
      - The plan used the device model's noise factor at resonance as the block's predicted NF. At the Q = 15 sizing at ss_hot the device alone gives F - 1 of about 0.26, Lg's loss takes it to 0.65, the 5 kohm Rg to 0.88 and the whole half circuit to about 1.40 (3.8 dB). A correct tool would then miss its own factor-of-2 comparison with the noise bench by a factor of 5.
      - high
      - The predicted NF is the noise factor of the whole half circuit, with every lossy element (Rg, Cgd, the pad and gate capacitance, the cascode and the load) taken at its maximum over the band. The device model carries only the Equation 7 invariant.
-     - Not built yet. The test of the predicted NF against ``.noise`` of the same half circuit comes with the noise equations and the three-corner device tables (``yucsize:review:DR21``).
+     - ``tests/test_half_noise.py`` runs a half circuit with ideal lossy elements (Q of 15 spirals, MIM Q of 50, 5 kohm Rg) and the kit's M1 and M2 at tt through ngspice ``.noise`` with a noiseless source, and holds the whole half-circuit model of the same circuit within 30 % on F - 1 at 3.1, 4 and 5 GHz. It gives 0.739 against 0.761 at 4 GHz and a band maximum of 3.13 dB against 3.17 dB, with Lg the largest share (29 %).
    * - DR22
      - The NF invariant is an identity
      - The minimized device model equals Equation 7 for every sizing to 1e-15, even with omega_T Ls 10 % off, because Ls moves only the optimum X. Held that way, the invariant can never refuse a sizing. The figure that matters is the noise at the sized network's own X, 0.261 against 0.179 from Equation 7 at the Q = 15 point and 0.414 against 0.293 at the worked point.
      - medium
      - F - 1 is quadratic in X for any c and any Ls, so the split into Equation 7 + gn (X - Xopt)^2 refuses nothing and is only printed. The predicted NF is tied to Equation 7 through its own code. With the losses, Rg, Cgd and the cascode's noise off and the device at c = +j0.4, the half-circuit noise code minimized over X must give Equation 7 within 1 % at every corner with that corner's table values.
-     - Not built yet. The reduction test at tt, ss_hot and ff_cold comes with the noise equations and the three-corner device tables (``yucsize:review:DR22``).
+     - ``tests/test_half_noise.py`` runs the whole half-circuit code with its losses, Rg, Cgd, Cgb, the pad and gate-net capacitance, the shunt resonator, Cc and the cascode's noise out and c = +j0.4, minimized over X, and holds it within 1 % of Equation 7 at tt, ss_hot and ff_cold with each corner's table values for M1 (F - 1 of 0.0506, 0.0502 and 0.0537 from both).
    * - DR23
      - The cascade check with an ideal mixer cannot fail
      - A noiseless, linear mixer zeroes the second terms of Equations 1 and 2, so Friis and the simulated cascade both return the LNA's own NF and IIP3 for any G. A tool that takes 17.5 dB as a linear gain, forgets to square the voltage gain or doubles it shows no error. The plan's G, the squared voltage gain from the LNA's input, is also four times too large, because Friis needs G against the source EMF. With F1 = 2.40, 17.5 dB of gain and a mixer of 19 dB NF referred to 100 ohm, G = 56.2 gives a cascade NF of 5.8 dB where the correct G = 14.0 gives 9.0 dB.
      - high
      - G = \|vout / vs\|^2 with EMF intercept amplitudes. The cascade bench uses a behavioural mixer with a conversion gain, an input noise voltage and a cubic term near the LNA's own. The mixer's intercept at its gate is \|vout / vs\| times the LNA's EMF intercept, because an intercept set from the voltage gain of Equation 4 lets a halved G move the cascade IIP3 by only 0.46 dB. G doubled or halved then moves the cascade NF by 1.35 to 2.3 dB and IIP3 by 1.25 to 1.76 dB. The bench runs at tt, because at 85 C the mixer's noise resistor alone moves F2 by 0.9 dB.
-     - Not built yet. The Friis test with G doubled and halved, each of which must move both NF and IIP3 by more than 0.5 dB, and the cascade bench against the simulated LNA come with the cascade code and the cascade bench with the behavioural mixer (``yucsize:review:DR23``).
+     - In part. ``tests/test_cascade.py`` holds Equations 1 and 2 against hand calculations (G = 14.06 gives 9.02 dB, the wrong G = 56.2 gives 5.79 dB) and, with the behavioural mixer set from the LNA's own \|vout / vs\| and intercept, G doubled moves the cascade NF by -1.87 dB and IIP3 by -1.76 dB, and G halved by +2.30 dB and +1.25 dB. The cascade bench against the simulated LNA waits for the refinement (``yucsize:review:DR23``).
    * - DR24
      - S11 binds together with NF
      - The plan concluded from its joint-corner estimates that S11 does not bind. In each of the four sizings S11 ends on its -12.5 dB bound, so the optimizer trades it against NF, and the Q = 15 sizing has no slack on either row before extraction.

@@ -14,18 +14,15 @@ CASES = Path(__file__).parent / "cases" / "size"
 
 
 @pytest.fixture(scope="module")
-def table(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gmid")
-    print("sweeping sg13_lv_nmos at tt", flush=True)
-    gmid.sweep("tt", folder=folder / "run", table_path=folder / "table.json")
-    return gmid.load_table(folder / "table.json")
+def table(device_tables):
+    return device_tables["sg13_lv_nmos", "tt"].curve()
 
 
 @pytest.fixture(scope="module")
 def fresh(table, tmp_path_factory):
     folder = tmp_path_factory.mktemp("size")
     print("writing a fresh record", flush=True)
-    assert size.main(["--table", str(table.path), "--out", str(folder / "sizing.yaml"), "--runs", str(folder / "runs")]) == 0
+    assert size.main(["--tables", str(table.path.parent), "--out", str(folder / "sizing.yaml"), "--runs", str(folder / "runs")]) == 0
     return sizing.load(folder / "sizing.yaml")
 
 
@@ -105,17 +102,16 @@ def test_half_current_against_a_second_deck(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("absent.json", "is missing"),
-    ("cut_short.json", "not a readable table"),
-    ("wrong_columns.json", "not a gm/ID table"),
+    ("absent_tables", "is missing"),
+    ("garbled_tables", "not a readable device table"),
 ])
 def test_bad_table_names_its_file(case, words, tmp_path):
     print(f"table case {case}", flush=True)
     with pytest.raises(InputError, match=words) as caught:
-        gmid.load_table(CASES / case)
-    assert case in str(caught.value)
+        gmid.load("sg13_lv_nmos", "tt", CASES / case)
+    assert f"{case}/sg13_lv_nmos_tt.npz" in str(caught.value)
     out = tmp_path / "sizing.yaml"
-    assert size.main(["--table", str(CASES / case), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 2
+    assert size.main(["--tables", str(CASES / case), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 2
     assert not out.exists()
 
 

@@ -1,35 +1,73 @@
-"""gm/ID device sweep."""
+"""gm/ID device tables."""
 
+import hashlib
 import json
 import math
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from scipy.constants import Boltzmann, zero_Celsius
+from scipy.interpolate import RegularGridInterpolator
 
 from . import ngspice, spec
 from .errors import InputError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = spec.ROOT / "build" / "gmid"
+INDEX = BUILD / "index.json"
 
+# Devices with the sign of their gate and drain voltages
+DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 DEVICE = "sg13_lv_nmos"
-LENGTH_UM = 0.13
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Grid
 FINGER_W_UM = 2.5
-FINGERS = 4
-VDS_V = 0.45
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.005
-POINTS = round(VGS_STOP_V / VGS_STEP_V) + 1
-HEADER = ["v-sweep", "id", "gm"]
+VDS_STOP_V = 1.2
+VDS_STEP_V = 0.05
+LENGTHS_UM = (0.13, 0.18, 0.26, 0.5, 1.0)
+FINGER_COUNTS = (1, 4, 16, 64, 128)
+VGS_POINTS = round(VGS_STOP_V / VGS_STEP_V) + 1
+VDS_POINTS = round(VDS_STOP_V / VDS_STEP_V) + 1
 OUTPUT = "sweep.txt"
+
+# Reference curve of the first sizing
+LENGTH_UM = 0.13
+FINGERS = 4
+VDS_V = 0.45
+
+# PSP operating-point outputs and the names the tables keep them under
+QUANTITIES = {
+    "ids": "id_a",
+    "gm": "gm_s",
+    "gds": "gds_s",
+    "vdss": "vdsat_v",
+    "cgs": "cgs_f",
+    "cgd": "cgd_f",
+    "cgg": "cgg_f",
+    "cgsol": "cgsol_f",
+    "cgdol": "cgdol_f",
+    "sid": "sid_a2_hz",
+    "sig": "sig_a2_hz",
+    "cigid": "cigid",
+}
+MAGNITUDES = ("id_a", "vdsat_v")
+SIG_HZ = 1e3
 
 
 @dataclass(frozen=True)
 class Table:
+    """One VGS curve at a fixed drain voltage, length and finger count."""
+
     corner: str
     temp_c: float
     vds_v: float
@@ -68,126 +106,311 @@ class Pick:
     finger_w_um: float
 
 
-def render_deck(corner, vds_v, finger_w_um, fingers):
+@dataclass(frozen=True)
+class Point:
+    """A device at one bias, interpolated from its table, in SI units and magnitudes.
+
+    The capacitances are the model's intrinsic ones with the overlaps kept apart,
+    and sig is the gate noise density at 1 kHz, as PSP reports it.
+    """
+
+    device: str
+    corner: str
+    temp_c: float
+    vgs_v: float
+    vds_v: float
+    length_um: float
+    fingers: int
+    finger_w_um: float
+    id_a: float
+    gm_s: float
+    gds_s: float
+    vdsat_v: float
+    cgs_f: float
+    cgd_f: float
+    cgg_f: float
+    cgsol_f: float
+    cgdol_f: float
+    sid_a2_hz: float
+    sig_a2_hz: float
+    cigid: float
+    gdo_s: float
+
+    @property
+    def w_um(self):
+        return self.finger_w_um * self.fingers
+
+    @property
+    def temp_k(self):
+        return self.temp_c + zero_Celsius
+
+    @property
+    def cgs_total_f(self):
+        return self.cgs_f + self.cgsol_f
+
+    @property
+    def cgd_total_f(self):
+        return self.cgd_f + self.cgdol_f
+
+    @property
+    def cgg_total_f(self):
+        return self.cgg_f + self.cgsol_f + self.cgdol_f
+
+    @property
+    def alpha(self):
+        return self.gm_s / self.gdo_s
+
+    @property
+    def gamma(self):
+        """Drain noise against 4kT gdo (Equation 5)."""
+        return self.sid_a2_hz / (4 * Boltzmann * self.temp_k * self.gdo_s)
+
+    @property
+    def delta(self):
+        """Gate noise against 4kT omega^2 Cgs^2 / (5 gdo) (Equation 6), with the intrinsic Cgs."""
+        omega = 2 * math.pi * SIG_HZ
+        return 5 * self.gdo_s * self.sig_a2_hz / (4 * Boltzmann * self.temp_k * omega**2 * self.cgs_f**2)
+
+    def gate_noise_a2_hz(self, frequency_hz):
+        """The gate noise density at a frequency, from sig at 1 kHz."""
+        return self.sig_a2_hz * (frequency_hz / SIG_HZ) ** 2
+
+
+def render_deck(device, corner, length_um):
+    """The sweep deck of one device type at one corner and length."""
+    polarity = DEVICES[device]
+    instances = [{"index": index, "fingers": fingers, "w_um": f"{fingers * FINGER_W_UM:g}"}
+                 for index, fingers in enumerate(FINGER_COUNTS, 1)]
     environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("gmid_sweep.sp.j2")
-    return template.render(
-        device=DEVICE,
+    return environment.get_template("gmid_sweep.sp.j2").render(
+        device=device,
         corner=corner.name,
         mos=corner.mos,
         temp_c=f"{corner.temp_c:g}",
-        vds_v=f"{vds_v:g}",
-        w_um=f"{finger_w_um * fingers:g}",
-        length_um=f"{LENGTH_UM:g}",
-        fingers=fingers,
-        vgs_stop_v=f"{VGS_STOP_V:g}",
-        vgs_step_v=f"{VGS_STOP_V / (POINTS - 1):g}",
+        length_um=f"{length_um:g}",
+        instances=instances,
+        saves=saves(device),
+        vgs_stop_v=f"{polarity * VGS_STOP_V:g}",
+        vgs_step_v=f"{polarity * VGS_STOP_V / (VGS_POINTS - 1):g}",
+        vds_stop_v=f"{polarity * VDS_STOP_V:g}",
+        vds_step_v=f"{polarity * VDS_STOP_V / (VDS_POINTS - 1):g}",
         output=OUTPUT,
     )
 
 
-def rising(data, path):
-    """Refuse sweep data whose VGS does not rise from row to row."""
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise InputError(path, "VGS does not rise from row to row")
-    return data
+def saves(device):
+    return [f"@n.xm{index}.n{device}[{name}]" for index in range(1, len(FINGER_COUNTS) + 1) for name in QUANTITIES]
 
 
-def read_table(path, points=POINTS):
-    """Parse the wrdata columns VGS, ID and gm, all rows present."""
-    return rising(ngspice.read_columns(path, HEADER, points), path)
+def header(device):
+    return ["v-sweep", "vds"] + saves(device)
 
 
-def write_table(table, path):
-    """Write the table as JSON through a temporary name."""
-    path = Path(path)
-    document = {
-        "device": DEVICE,
-        "corner": table.corner,
-        "temp_c": table.temp_c,
-        "vds_v": table.vds_v,
-        "length_um": table.length_um,
-        "finger_w_um": table.finger_w_um,
-        "fingers": table.fingers,
-        "gm_source": f"@n.xm1.n{DEVICE}[gm]",
-        "columns": ["vgs_v", "id_a", "gm_s", "gm_id", "id_per_um"],
+def grid_values(stop, points):
+    return np.linspace(0.0, stop, points)
+
+
+def parse_sweep(device, data, path):
+    """Reshape one length's sweep into arrays over (VGS, VDS, fingers), refusing a wrong grid."""
+    polarity = DEVICES[device]
+    vgs = grid_values(VGS_STOP_V, VGS_POINTS)
+    vds = grid_values(VDS_STOP_V, VDS_POINTS)
+
+    # Check the grid, VGS inner and VDS outer
+    found_vgs = polarity * data[:, 0].reshape(VDS_POINTS, VGS_POINTS)
+    found_vds = polarity * data[:, 1].reshape(VDS_POINTS, VGS_POINTS)
+    if np.max(np.abs(found_vgs - vgs[None, :])) > 1e-6 or np.max(np.abs(found_vds - vds[:, None])) > 1e-6:
+        raise InputError(path, "the VGS and VDS columns do not follow the sweep grid")
+
+    # Sort the device outputs into quantities
+    arrays = {}
+    columns = data[:, 2:].reshape(VDS_POINTS, VGS_POINTS, len(FINGER_COUNTS), len(QUANTITIES))
+    for position, name in enumerate(QUANTITIES.values()):
+        values = np.transpose(columns[..., position], (1, 0, 2))
+        arrays[name] = np.abs(values) if name in MAGNITUDES else values
+    return arrays
+
+
+def sweep_length(device, corner_name, length_um, folder):
+    """Run one length of one device at one corner and return its arrays."""
+    corner = spec.corner(corner_name)
+    folder = Path(folder)
+    deck = render_deck(device, corner, length_um)
+    data, warnings = ngspice.run(folder, f"gmid_{device}_{corner.name}_l{length_um:g}.sp", deck, OUTPUT,
+                                 header(device), VGS_POINTS * VDS_POINTS)
+    arrays = parse_sweep(device, data, folder / OUTPUT)
+
+    # Drop the raw columns once parsed, since every fault copy carries build/
+    (folder / OUTPUT).unlink()
+    return arrays, warnings
+
+
+def table_path(device, corner_name, folder=BUILD):
+    return Path(folder) / f"{device}_{corner_name}.npz"
+
+
+def write_tables(device, corner, per_length, path):
+    """Stack the lengths and store one device at one corner through a temporary name."""
+    meta = {
+        "device": device,
+        "corner": corner.name,
+        "mos": corner.mos,
+        "temp_c": corner.temp_c,
+        "finger_w_um": FINGER_W_UM,
+        "generator": "python -m yucsize.gmid (yucsize/gmid.py)",
+        "quantities": list(QUANTITIES.values()),
     }
-    rows = np.column_stack([table.vgs_v, table.id_a, table.gm_s, table.gm_id, table.id_per_um])
-
-    # Put one row on a line
-    head = json.dumps(document, indent=1)[:-2]
-    body = ",\n  ".join(json.dumps([float(f"{value:.9g}") for value in row]) for row in rows)
-    text = f'{head},\n "rows": [\n  {body}\n ]\n}}\n'
-
+    stacked = {name: np.stack([arrays[name] for arrays in per_length], axis=2) for name in QUANTITIES.values()}
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".tmp")
     try:
-        temporary.write_text(text)
+        with open(temporary, "wb") as handle:
+            np.savez_compressed(
+                handle,
+                meta=np.array(json.dumps(meta)),
+                vgs_v=grid_values(VGS_STOP_V, VGS_POINTS),
+                vds_v=grid_values(VDS_STOP_V, VDS_POINTS),
+                length_um=np.array(LENGTHS_UM),
+                fingers=np.array(FINGER_COUNTS, dtype=float),
+                **{name: values.astype(np.float64) for name, values in stacked.items()},
+            )
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)
     return path
 
 
-def sweep(corner_name="tt", vds_v=VDS_V, finger_w_um=FINGER_W_UM, fingers=FINGERS, folder=None, table_path=None):
-    """Sweep VGS on one reference device and store its gm/ID table."""
-    corner = spec.corner(corner_name)
-    folder = Path(folder or BUILD / f"run_{corner.name}")
-    table_path = Path(table_path or BUILD / f"{DEVICE}_{corner.name}.json")
-
-    # Write the deck and run it
-    deck = render_deck(corner, vds_v, finger_w_um, fingers)
-    data, warnings = ngspice.run(folder, f"gmid_{corner.name}.sp", deck, OUTPUT, HEADER, POINTS)
-    output = folder / OUTPUT
-    rising(data, output)
-    if np.any(data[:, 1] <= 0):
-        raise InputError(output, "drain current is not positive over the whole sweep")
-
-    # Store the table
-    table = Table(
-        corner=corner.name,
-        temp_c=corner.temp_c,
-        vds_v=vds_v,
-        length_um=LENGTH_UM,
-        finger_w_um=finger_w_um,
-        fingers=fingers,
-        vgs_v=data[:, 0],
-        id_a=data[:, 1],
-        gm_s=data[:, 2],
-        path=table_path,
-        warnings=tuple(warnings),
-    )
-    write_table(table, table_path)
-    return table
+def _run_job(job):
+    device, corner_name, length_um, folder = job
+    return sweep_length(device, corner_name, length_um, folder)
 
 
-def load_table(path):
-    """Read a stored table back, refusing a missing or garbled file."""
+def workers():
+    """The cores this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def sweep(devices=tuple(DEVICES), corners=CORNERS, folder=BUILD, jobs=None):
+    """Sweep every device at every corner, one ngspice run per length side by side, and store the tables."""
+    folder = Path(folder)
+    for corner_name in corners:
+        spec.corner(corner_name)
+    plan = [(device, corner_name, length_um, folder / f"run_{device}_{corner_name}_l{length_um:g}")
+            for device in devices for corner_name in corners for length_um in LENGTHS_UM]
+    jobs = jobs or min(workers(), len(plan))
+    print(f"sweeping {len(plan)} decks on {jobs} worker(s)", flush=True)
+
+    # Run the decks, side by side in processes of their own, since each run swaps the environment
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn")) if jobs > 1 else nullcontext() as pool:
+        for job, (arrays, warnings) in zip(plan, pool.map(_run_job, plan) if pool else map(_run_job, plan)):
+            device, corner_name, length_um, _ = job
+            results[device, corner_name, length_um] = arrays
+            for warning in warnings:
+                print(f"ngspice: {warning}", flush=True)
+            print(f"  {device} {corner_name} L {length_um:g} um done", flush=True)
+
+    # Store one file for each device and corner, then the index
+    paths = []
+    for device in devices:
+        for corner_name in corners:
+            per_length = [results[device, corner_name, length_um] for length_um in LENGTHS_UM]
+            paths.append(write_tables(device, spec.corner(corner_name), per_length, table_path(device, corner_name, folder)))
+    write_index(paths, folder / INDEX.name)
+    return paths
+
+
+def write_index(paths, path):
+    """List the stored tables with their hashes, written last so that make sees a whole set."""
+    entries = {Path(table).name: hashlib.sha256(Path(table).read_bytes()).hexdigest() for table in paths}
     path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(path, "is missing; run the sweep first (make sweep)") from None
-    except (OSError, ValueError) as error:
-        raise InputError(path, f"is not a readable table ({error})") from None
-    try:
-        rows = np.array(document["rows"], dtype=float)
-        if rows.ndim != 2 or rows.shape[1] != len(document["columns"]) or len(rows) < 2:
-            raise ValueError("rows do not match the columns")
-        return Table(
-            corner=document["corner"],
-            temp_c=float(document["temp_c"]),
-            vds_v=float(document["vds_v"]),
-            length_um=float(document["length_um"]),
-            finger_w_um=float(document["finger_w_um"]),
-            fingers=int(document["fingers"]),
-            vgs_v=rows[:, 0],
-            id_a=rows[:, 1],
-            gm_s=rows[:, 2],
-            path=path,
-        )
-    except (KeyError, TypeError, ValueError) as error:
-        raise InputError(path, f"is not a gm/ID table ({error})") from None
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(json.dumps({"generator": "python -m yucsize.gmid (yucsize/gmid.py)", "tables": entries},
+                                    indent=1) + "\n")
+    os.replace(temporary, path)
+    return path
+
+
+class Tables:
+    """The stored tables of one device at one corner, with interpolating lookup."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            with np.load(self.path, allow_pickle=False) as stored:
+                self.meta = json.loads(str(stored["meta"]))
+                self.axes = tuple(np.array(stored[axis], dtype=float) for axis in ("vgs_v", "vds_v", "length_um", "fingers"))
+                self.values = {name: np.array(stored[name], dtype=float) for name in QUANTITIES.values()}
+        except FileNotFoundError:
+            raise InputError(self.path, "is missing; run the sweep first (make sweep)") from None
+        except (OSError, ValueError, KeyError, EOFError) as error:
+            raise InputError(self.path, f"is not a readable device table ({error})") from None
+
+        # Check shapes and values
+        shape = tuple(len(axis) for axis in self.axes)
+        for axis, name in zip(self.axes, ("VGS", "VDS", "L", "fingers")):
+            if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+                raise InputError(self.path, f"its {name} axis does not rise")
+        for name, values in self.values.items():
+            if values.shape != shape:
+                raise InputError(self.path, f"{name} has shape {values.shape}, not {shape}")
+            if not np.all(np.isfinite(values)):
+                raise InputError(self.path, f"{name} holds a value that is not a number")
+        try:
+            self.device = self.meta["device"]
+            self.corner = self.meta["corner"]
+            self.temp_c = float(self.meta["temp_c"])
+            self.finger_w_um = float(self.meta["finger_w_um"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise InputError(self.path, f"has no usable description ({error})") from None
+
+        stacked = np.stack([self.values[name] for name in QUANTITIES.values()], axis=-1)
+        self._lookup = RegularGridInterpolator(self.axes, stacked, method="linear", bounds_error=True)
+
+    def inside(self, vgs_v, vds_v, length_um, fingers):
+        """Refuse a point outside the table, naming the axis."""
+        for value, axis, name, unit in zip((vgs_v, vds_v, length_um, fingers), self.axes,
+                                           ("VGS", "VDS", "L", "finger count"), (" V", " V", " um", "")):
+            if not math.isfinite(value) or not axis[0] <= value <= axis[-1]:
+                raise ValueError(f"{name} {value:g}{unit} is outside the {self.device} table at {self.corner} "
+                                 f"({axis[0]:g} to {axis[-1]:g}{unit}); the table is never extrapolated")
+
+    def interpolate(self, vgs_v, vds_v, length_um, fingers):
+        self.inside(vgs_v, vds_v, length_um, fingers)
+        return dict(zip(QUANTITIES.values(), self._lookup([vgs_v, vds_v, length_um, fingers])[0]))
+
+    def at(self, vgs_v, vds_v, length_um, fingers):
+        """The device at one bias, with gdo taken at VDS = 0 and the same VGS."""
+        values = self.interpolate(vgs_v, vds_v, length_um, fingers)
+        gdo = self.interpolate(vgs_v, 0.0, length_um, fingers)["gds_s"]
+        return Point(device=self.device, corner=self.corner, temp_c=self.temp_c, vgs_v=float(vgs_v),
+                     vds_v=float(vds_v), length_um=float(length_um), fingers=int(fingers),
+                     finger_w_um=self.finger_w_um, gdo_s=float(gdo), **{name: float(value) for name, value in values.items()})
+
+    def curve(self, vds_v=VDS_V, length_um=LENGTH_UM, fingers=FINGERS):
+        """The VGS curve at a drain voltage, length and finger count that lie on the grid."""
+        positions = []
+        for value, axis, name in zip((vds_v, length_um, fingers), self.axes[1:], ("VDS", "L", "finger count")):
+            matches = np.flatnonzero(np.isclose(axis, value, rtol=0, atol=1e-9))
+            if len(matches) != 1:
+                raise ValueError(f"{name} {value:g} is not a point of the {self.device} table's grid")
+            positions.append(int(matches[0]))
+        vds_index, length_index, finger_index = positions
+        select = (slice(None), vds_index, length_index, finger_index)
+        return Table(corner=self.corner, temp_c=self.temp_c, vds_v=float(vds_v), length_um=float(length_um),
+                     finger_w_um=self.finger_w_um, fingers=int(fingers), vgs_v=self.axes[0],
+                     id_a=self.values["id_a"][select], gm_s=self.values["gm_s"][select], path=self.path)
+
+
+def load(device=DEVICE, corner="tt", folder=BUILD):
+    """Read the stored tables of one device at one corner."""
+    if device not in DEVICES:
+        raise ValueError(f"no table is swept for device {device!r}")
+    tables = Tables(table_path(device, corner, folder))
+    if tables.device != device or tables.corner != corner:
+        raise InputError(tables.path, f"holds {tables.device} at {tables.corner}, not {device} at {corner}")
+    return tables
 
 
 def falling_part(table):
@@ -263,23 +486,16 @@ def core_current_a():
 
 def main():
     try:
-        print(f"sweeping {DEVICE} at tt ...", flush=True)
-        table = sweep("tt")
-        print(f"{len(table.vgs_v)} points, peak gm/ID {table.gm_id.max():.2f} S/A", flush=True)
-        print(f"table written to {table.path}", flush=True)
-        for warning in table.warnings:
-            print(f"ngspice: {warning}", flush=True)
-
-        # Size for the core current at a few gm/ID targets
-        current = core_current_a()
-        print(f"sizing for {current * 1e3:g} mA with {FINGER_W_UM:g} um fingers in units of 4", flush=True)
-        for target in (10, 12, 15, 18):
-            choice = pick(table, current, target, FINGER_W_UM, 4)
-            print(
-                f"gm/ID {target:>2} S/A  VGS {choice.vgs_v:.3f} V  ID/W {choice.id_per_um * 1e6:6.2f} uA/um"
-                f"  W {choice.w_um:g} um  ({choice.fingers} x {choice.finger_w_um:g} um)",
-                flush=True,
-            )
+        sweep()
+        for device in DEVICES:
+            for corner_name in CORNERS:
+                tables = load(device, corner_name)
+                curve = tables.curve()
+                point = tables.at(0.55, VDS_V, LENGTH_UM, FINGERS)
+                print(f"{device} {corner_name}: peak gm/ID {curve.gm_id.max():.2f} S/A; at VGS 0.55 V, VDS {VDS_V:g} V, "
+                      f"{FINGERS} x {FINGER_W_UM:g} um: ID {point.id_a * 1e6:.1f} uA, gamma {point.gamma:.2f}, "
+                      f"delta {point.delta:.2f}, cigid {point.cigid:.2f}", flush=True)
+        print(f"tables written to {BUILD}", flush=True)
     except (InputError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

@@ -119,13 +119,14 @@ def size(table, current_a, folder=BUILD):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yucsize.size", description="Write the sizing record from the gm/ID table.")
-    parser.add_argument("--table", default=str(gmid.BUILD / f"{gmid.DEVICE}_tt.json"))
+    parser.add_argument("--tables", default=str(gmid.BUILD), help="folder of the device tables")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--runs", default=str(BUILD), help="folder for the whole-device run folders")
     args = parser.parse_args(argv)
     try:
-        print(f"reading {args.table}", flush=True)
-        table = gmid.load_table(args.table)
+        tables = gmid.load(gmid.DEVICE, "tt", args.tables)
+        print(f"reading {tables.path}", flush=True)
+        table = tables.curve(gmid.VDS_V, gmid.LENGTH_UM, gmid.FINGERS)
         current = gmid.core_current_a()
         print(f"sizing M1 for {current * 1e3:g} mA at gm/ID {GM_ID:g} S/A", flush=True)
         data = size(table, current, args.runs)

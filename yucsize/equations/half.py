@@ -1,0 +1,264 @@
+"""Half-circuit noise model."""
+
+import math
+from dataclasses import dataclass, fields
+from typing import NamedTuple
+
+import numpy as np
+from scipy.constants import Boltzmann
+
+from .. import spec
+from ..errors import InputError
+from .device import Device
+from .network import GROUND, Network, finite_number
+
+REFERENCE_K = 290.0
+BAND_POINTS = 39
+EDGE_TOLERANCE = 1e-9
+
+# Parts that can be taken out of the model
+LOSSES = frozenset({"spiral loss", "mim loss", "rl noise", "gds"})
+PARTS = LOSSES | {"rg", "cgd", "cgb", "pad", "gate net", "shunt", "cc", "cascode noise"}
+
+# Elements that may be zero, the rest must be positive
+MAY_BE_ZERO = frozenset({"cpad_f", "cgnet_f", "cex_f", "cmix_f"})
+
+
+@dataclass(frozen=True)
+class Elements:
+    """Element values of one half in SI units.
+
+    Every spiral has the series resistance of spiral_q at q_frequency_hz and every MIM
+    (Cp, Cc, Cex) that of mim_q there, both fixed over frequency.
+    """
+
+    rs_ohm: float
+    lp_h: float
+    cp_f: float
+    cpad_f: float
+    cc_f: float
+    lg_h: float
+    cgnet_f: float
+    rg_ohm: float
+    cex_f: float
+    ls_h: float
+    ll_h: float
+    rl_ohm: float
+    cmix_f: float
+    spiral_q: float
+    mim_q: float
+    q_frequency_hz: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if value is None:
+                raise ValueError(f"element value {field.name} is missing")
+            finite_number(f"element value {field.name}", value)
+            if field.name in MAY_BE_ZERO and value < 0:
+                raise ValueError(f"element value {field.name} must be zero or positive, got {value!r}")
+            if field.name not in MAY_BE_ZERO and value <= 0:
+                raise ValueError(f"element value {field.name} must be positive, got {value!r}")
+
+    @classmethod
+    def from_mapping(cls, mapping):
+        """Elements from a mapping of field names to numbers, refusing a missing or unknown name."""
+        names = {field.name for field in fields(cls)}
+        missing = sorted(names - set(mapping))
+        unknown = sorted(set(mapping) - names)
+        if missing:
+            raise ValueError(f"element value {', '.join(missing)} is missing")
+        if unknown:
+            raise ValueError(f"unknown element {', '.join(unknown)}")
+        return cls(**{name: mapping[name] for name in names})
+
+    def spiral_ohm(self, henry):
+        return 2 * math.pi * self.q_frequency_hz * henry / self.spiral_q
+
+    def mim_ohm(self, farad):
+        return 1 / (2 * math.pi * self.q_frequency_hz * farad * self.mim_q)
+
+    def series_resistances(self):
+        """The series resistance of every spiral and MIM, by element."""
+        return {
+            "lp": self.spiral_ohm(self.lp_h),
+            "lg": self.spiral_ohm(self.lg_h),
+            "ls": self.spiral_ohm(self.ls_h),
+            "ll": self.spiral_ohm(self.ll_h),
+            "cp": self.mim_ohm(self.cp_f),
+            "cc": self.mim_ohm(self.cc_f),
+            "cex": self.mim_ohm(self.cex_f) if self.cex_f > 0 else 0.0,
+        }
+
+
+def band(path=spec.SPEC):
+    """The band edges of the specification in Hz."""
+    data = spec.load_spec(path)
+    try:
+        low, high = float(data["band"]["f_low_hz"]), float(data["band"]["f_high_hz"])
+    except (KeyError, TypeError, ValueError):
+        raise InputError(path, "gives no numbers for band.f_low_hz and band.f_high_hz") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise InputError(path, f"band {low:g} Hz to {high:g} Hz is not a rising pair of positive frequencies")
+    return low, high
+
+
+def band_grid(edges=None):
+    """The fixed frequency grid of the band maximum, both edges included."""
+    low, high = band() if edges is None else edges
+    return np.linspace(low, high, BAND_POINTS)
+
+
+class Factor(NamedTuple):
+    factor: float
+    gain: complex
+    shares: dict
+
+
+class Worst(NamedTuple):
+    nf_db: float
+    frequency_hz: float
+    factor: float
+    shares: dict
+
+
+class HalfCircuit:
+    """One half of the LNA with its source, for the noise factor against a 290 K source.
+
+    m1 and m2 are table points (gmid.Point). The resistors are at temperature_k, the
+    corner's temperature unless given. correlation and device_temp_k override the
+    devices' kit correlation and noise temperature, and without names parts of PARTS
+    that are taken out.
+    """
+
+    def __init__(self, elements, m1, m2, temperature_k=None, without=(), correlation=None, device_temp_k=None,
+                 edges=None):
+        if not isinstance(elements, Elements):
+            raise ValueError(f"elements must be an Elements, got {type(elements).__name__}")
+        self.elements = elements
+        self.without = frozenset(without)
+        if not self.without <= PARTS:
+            raise ValueError(f"unknown parts {', '.join(sorted(self.without - PARTS))}; known are {', '.join(sorted(PARTS))}")
+        self.temperature_k = m1.temp_k if temperature_k is None else finite_number("temperature", temperature_k)
+        if self.temperature_k <= 0:
+            raise ValueError(f"temperature must be positive, got {temperature_k!r}")
+        self.edges = band() if edges is None else tuple(edges)
+
+        # Build the devices with their own parts taken out
+        shared = self.without & {"gds", "cgd", "cgb"}
+        self.m1 = Device.from_point(m1, correlation, device_temp_k, shared)
+        cascode = shared | ({"drain noise", "gate noise"} if "cascode noise" in self.without else set())
+        self.m2 = Device.from_point(m2, correlation, device_temp_k, cascode)
+
+    def check_frequency(self, frequency_hz):
+        frequency_hz = finite_number("frequency", frequency_hz)
+        low, high = self.edges
+        if not low * (1 - EDGE_TOLERANCE) <= frequency_hz <= high * (1 + EDGE_TOLERANCE):
+            raise ValueError(f"frequency {frequency_hz:.6g} Hz is outside the band grid, {low:g} Hz to {high:g} Hz")
+        return frequency_hz
+
+    def network(self, frequency_hz, reactance_ohm):
+        """The half's network at one frequency, with the source in Norton form."""
+        elements, out, temperature = self.elements, self.without, self.temperature_k
+        network = Network(frequency_hz)
+        series = elements.series_resistances()
+        spiral = {name: 0.0 if "spiral loss" in out else series[name] for name in ("lp", "lg", "ls", "ll")}
+        mim = {name: 0.0 if "mim loss" in out else series[name] for name in ("cp", "cc", "cex")}
+
+        def noisy(name, ohm):
+            return {"noise": name, "temperature_k": temperature} if ohm > 0 else {}
+
+        # Source EMF behind Rs + jX, without its own noise
+        source = complex(elements.rs_ohm, reactance_ohm)
+        network.impedance("rfin", GROUND, source)
+        network.signal("source", GROUND, "rfin")
+
+        # Shunt resonator and pad on RFIN
+        if "shunt" not in out:
+            network.inductor("rfin", GROUND, elements.lp_h, spiral["lp"], **noisy("Lp", spiral["lp"]))
+            network.capacitor("rfin", GROUND, elements.cp_f, mim["cp"], **noisy("Cp", mim["cp"]))
+        if "pad" not in out:
+            network.capacitor("rfin", GROUND, elements.cpad_f)
+
+        # Coupling capacitor, gate inductor and gate bias
+        if "cc" in out:
+            inner = "rfin"
+        else:
+            inner = "a"
+            network.capacitor("rfin", inner, elements.cc_f, mim["cc"], **noisy("Cc", mim["cc"]))
+        network.inductor(inner, "g", elements.lg_h, spiral["lg"], **noisy("Lg", spiral["lg"]))
+        if "gate net" not in out:
+            network.capacitor("g", GROUND, elements.cgnet_f)
+        if "rg" not in out:
+            network.resistor("g", GROUND, elements.rg_ohm, "Rg", temperature)
+
+        # Input device with Cex and Ls
+        network.capacitor("g", "s", elements.cex_f, mim["cex"], **noisy("Cex", mim["cex"]))
+        self.m1.stamp(network, "M1", "x", "g", "s", GROUND)
+        network.inductor("s", GROUND, elements.ls_h, spiral["ls"], **noisy("Ls", spiral["ls"]))
+
+        # Cascode with its gate at AC ground, then the load
+        self.m2.stamp(network, "M2", "out", GROUND, "x", GROUND)
+        network.inductor("out", GROUND, elements.ll_h, spiral["ll"], **noisy("LL", spiral["ll"]))
+        if "rl noise" in out:
+            network.resistor("out", GROUND, elements.rl_ohm)
+        else:
+            network.resistor("out", GROUND, elements.rl_ohm, "RL", temperature)
+        network.capacitor("out", GROUND, elements.cmix_f)
+        return network, source
+
+    def noise_factor(self, frequency_hz, reactance_ohm=0.0):
+        """F (linear) with a series reactance X added to the source, and each source's share of F - 1."""
+        frequency_hz = self.check_frequency(frequency_hz)
+        reactance_ohm = finite_number("source reactance", reactance_ohm)
+        network, source = self.network(frequency_hz, reactance_ohm)
+        solution = network.solve()
+        transfer = solution.voltage("out")
+
+        # Refer every noise source to the 290 K noise of Rs
+        gain = transfer["source"] / source
+        reference = abs(gain) ** 2 * 4 * Boltzmann * REFERENCE_K * self.elements.rs_ohm
+        total, shares = solution.noise(transfer)
+        if not reference > 0:
+            raise ArithmeticError(f"the half has no gain from its source at {frequency_hz:g} Hz")
+        return Factor(1 + total / reference, complex(gain), {name: value / reference for name, value in shares.items()})
+
+    def minimized_factor(self, frequency_hz, scale_ohm=None):
+        """F minimized over the series source reactance X, and that X.
+
+        F - 1 of a linear network is a ratio whose input-referred numerator is a
+        quadratic in X, so a parabola through three points gives the optimum exactly.
+        """
+        frequency_hz = self.check_frequency(frequency_hz)
+        scale_ohm = self.elements.rs_ohm if scale_ohm is None else scale_ohm
+        points = np.array([-scale_ohm, 0.0, scale_ohm])
+        values = [self.noise_factor(frequency_hz, reactance).factor for reactance in points]
+        square, linear, _ = np.polyfit(points, values, 2)
+        if not square > 0:
+            raise ArithmeticError(f"F has no minimum over the source reactance at {frequency_hz:g} Hz")
+        optimum = float(-linear / (2 * square))
+        return self.noise_factor(frequency_hz, optimum).factor, optimum
+
+    def predicted_nf_db(self):
+        """The greatest NF over the band grid, where it occurs and each source's share of F - 1 there."""
+        frequencies = band_grid(self.edges)
+        results = [self.noise_factor(frequency) for frequency in frequencies]
+        index = worst(frequencies, [result.factor for result in results])
+        return Worst(10 * math.log10(results[index].factor), float(frequencies[index]), results[index].factor,
+                     results[index].shares)
+
+
+def predicted_nf_db(elements, m1, m2, **options):
+    """The greatest NF of one half over the band grid; options are those of HalfCircuit."""
+    return HalfCircuit(elements, m1, m2, **options).predicted_nf_db()
+
+
+def worst(frequencies, factors):
+    """The index of the greatest noise factor; the lower frequency wins a tie."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    factors = np.asarray(factors, dtype=float)
+    if frequencies.shape != factors.shape or frequencies.size == 0:
+        raise ValueError(f"{frequencies.size} frequencies against {factors.size} noise factors")
+    if not np.all(np.isfinite(factors)):
+        raise ValueError("a noise factor is not a number")
+    return int(np.argmax(factors))

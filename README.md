@@ -2,7 +2,7 @@
 
 yucsize sizes duty-cycled UWB receive front ends on IHP SG13G2 1.2 V CMOS. It reads the block's YAML specification and corner list, sweeps its own gm/ID tables in ngspice, writes a sizing record, and from that record draws every view that sign-off needs: an xschem schematic and its SPICE netlist, and a layout drawn with klayout.db around the kit's PCells. The block it is proven on is `uwb_lna`, a differential cascode LNA with inductive source degeneration and a 5-bit bias DAC.
 
-This release builds the first cell, `lna_core`, through layout and sign-off. Everything else of the specification is listed in `signoff/pending`.
+This release builds the first cell, `lna_core`, through layout and sign-off, the device tables at three corners and the noise half of the equation core. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -21,20 +21,35 @@ xschem exits without a netlist when your HOME has no `.xschem` folder, so the vi
 
 ### Python packages
 
-The project imports PyYAML, numpy, scipy, jinja2, spicelib and klayout, all from PyPI. The plan also names sympy, Optuna, scikit-rf and klayout-pex. They are not installed yet, because no part of this release imports them, and they come with the parts that do.
+The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, all from PyPI. The plan also names Optuna, scikit-rf and klayout-pex. They are not installed yet, because no part of this release imports them, and they come with the parts that do.
 
 ## The flow
 
 | Step | Command | Writes |
 |---|---|---|
-| sweep | `make sweep` | `build/gmid/sg13_lv_nmos_tt.json`, the gm/ID table of sg13_lv_nmos at tt |
+| sweep | `make sweep` | `build/gmid/<device>_<corner>.npz`, the tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, and `build/gmid/index.json` |
 | size | `make size` | `build/views/sizing.yaml`, the sizing record just computed |
 | views | `make views` | `build/views/lna_core.sch` and its netlist `build/views/lna_core.spice`, from the committed record |
 | layout | `make layout` | `build/gds/lna_core.gds`, from the committed record |
 | extract | `make extract` | nothing yet, since no cell holds inductors |
 | commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, schematic `design/uwb_lna/lna_core.sch` and netlist `cells/lna_core.spice` |
 
-The sweep runs one reference device (4 fingers of 2.5 um, L = 0.13 um, VDS = 0.45 V) in batch ngspice through spicelib, on one thread in its own run folder, with VGS stepped from 0 to 1.2 V in 241 points. gm is the PSP model's operating-point value. A missing, cut-short or garbled ngspice output stops the sweep with the file named, and a target outside the table is refused rather than extrapolated.
+### Device tables
+
+The sweep runs sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, each corner's MOS section and temperature taken from `specs/corners.yaml`. One deck covers one device type, corner and length, with one device for each finger count on a shared gate and drain, so there are 30 decks. They run side by side in processes of their own, one ngspice thread each, as many at a time as the cores this process may use. For the PMOS device the gate and drain voltages are negative, and the tables hold magnitudes.
+
+| Axis | Points |
+|---|---|
+| VGS | 0 to 1.2 V in 5 mV steps |
+| VDS | 0 to 1.2 V in 50 mV steps |
+| L | 0.13, 0.18, 0.26, 0.5 and 1 um |
+| Fingers | 1, 4, 16, 64 and 128 of 2.5 um |
+
+Each table stores the PSP model's operating-point outputs ids, gm, gds, vdss, cgs, cgd, cgg, cgsol, cgdol, sid, sig and cigid. The model's cgs, cgd and cgg are intrinsic only, so the lookup adds the overlaps (Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cgg = cgg + cgsol + cgdol). gdo is gds at VDS = 0 and the same VGS. The noise parameters follow Equations 5 and 6 of the reference paper on the fully optimized UWB receiver front end (Section 4.1): gamma = sid / (4kT gdo) and delta = 5 gdo sig / (4kT omega^2 cgs^2) with the intrinsic cgs. The model reports sig at 1 kHz, so the gate noise at f is sig (f / 1 kHz)^2. cigid is the magnitude of the gate-drain noise correlation, clipped to 0 to 1 and without a sign.
+
+`gmid.load(device, corner).at(vgs, vds, l, fingers)` interpolates linearly in all four axes. A point outside the grid is refused, never extrapolated. A missing, cut-short or garbled ngspice output, or a stored table that is missing, damaged or of another device, stops the step with the file named. The first sizing reads the VGS curve of 4 fingers at L = 0.13 um and VDS = 0.45 V from the tt table.
+
+In `tests/test_gmid.py`, the table's Cgg, Cgd and gm of an 88-finger device at an off-grid VGS agree with an AC Y-parameter run at 100 MHz within 0.1 % for both devices at every corner (for example sg13_lv_nmos at tt, 259.84 fF and 91.64 fF). The saturation current of a 10 x 0.13 um device at |VGS| = |VDS| = 1.2 V and 27 C lies inside the range of the kit's process specification (Sections 2.1 and 2.2) at mos_tt, mos_ss and mos_ff for sg13_lv_nmos (479, 382 and 581 uA/um against 380 to 600). For sg13_lv_pmos it does at mos_tt and mos_ff (203 and 261 uA/um against 170 to 270), and misses at mos_ss with 161 uA/um. That case stays in the tests as a listed miss, because the corner library is the kit's.
 
 The sizing record, the schematic and its netlist are generated and committed. `make size` writes the record under `build/views/` only, and `make views` and `make layout` read the committed record in `design/uwb_lna/`, never the tables, so a record patched by a sizing fault survives `make views layout extract` whatever the file times. Edit `yucsize/size.py` or the templates, never a committed view, then run `make commit-views` before you commit. Sign-off's `rebuilt` check compares each committed view with the one just built, and fails where you changed a generator without refreshing the committed copy. The sign-off configuration names the built netlist as the schematic of `lna_core`, so LVS always judges the layout against what the record gives.
 
@@ -57,6 +72,40 @@ M1 is sized at a gm/ID of 12 S/A for 2.55 mA per half. At this point the sweep g
 | ff_cold | 1.32 | 2.88 |
 
 M1's drain sits at 0.60 V at tt against the replica's 0.54 V, so the half carries about 4 % more than 2.55 mA. The equation core replaces this first pick in a later release.
+
+## Noise equations
+
+The noise half of the equation core is in `yucsize/equations/`. It follows Equations 1, 2 and 5 to 7 of the reference paper on the fully optimized UWB receiver front end (Sections 2.1 and 4.1).
+
+| Module | Contents |
+|---|---|
+| `noise.py` | Equation 7, the independent device model minimized over the source reactance, and the sympy split F - 1 = (Fmin - 1) + gn (X - Xopt)^2 |
+| `network.py` | a small nodal solver with correlated noise current sources |
+| `device.py` | the device noise model of a table point, with the kit's correlation |
+| `half.py` | the noise factor of one LNA half, and the predicted NF as its maximum over 3.1 to 5 GHz |
+| `cascade.py` | Equations 1 and 2, and the behavioural mixer of the cascade check |
+
+The paper prints Equation 7 as F = 1 + P / (gm Rs alpha). The small-signal circuit gives F = 1 + gamma P / (alpha gm Rs), so the printed form is low by the factor gamma on F - 1, and the code uses the second. p = Cgs / Ct and delta use the intrinsic Cgs (the model's cgs), while Ct = cgs + cgsol + Cex counts the overlap with Cex.
+
+The phase of the correlation c is fixed by the current directions. The drain noise current flows from drain to source beside gm vgs, the gate noise current flows from the source node into the gate node, and c = <i_g i_d*> / sqrt(<|i_g|^2> <|i_d|^2>). Equation 7 with its plus signs is what the minimized device model gives for c = +j0.4. The kit's PSP model reports only the magnitude (cigid), and its phase in this convention is the opposite, so `device.kit_correlation` sets c = -j cigid. The predicted NF uses the kit's own gamma, delta and c.
+
+The half-circuit model holds the 50 ohm source, Lp and Cp with their loss, the pad capacitance, Cc, Lg with its resistance, the gate-net capacitance, Rg and its noise, Cex, M1 (gm, gds, Cgs, Cgd, Cgb and its correlated drain and gate noise), Ls with its resistance, the cascode M2 and the load LL || RL with Cmix. Resistors are noisy at the corner's temperature, and the source term is taken at 290 K. Each loss, Rg, Cgd, Cgb, the pad and gate-net capacitance, the shunt resonator, Cc, the cascode's noise and c can be taken out, so that the reduction to Equation 7 runs the same code. The tables have no VSB axis and no junction capacitances, so the cascode is looked up at the VGS that carries its current, and Cdb and Csb are left out.
+
+| Check | Test | Result in this release |
+|---|---|---|
+| Equation 7 against the minimized device model at c = +j0.4, 1 % on F - 1 | `tests/test_equation7.py` | eight fixed points agree to rounding; the worked point (gm 31.4 mS, alpha 0.8, gamma 1.2, delta 2.4, Cgs 260 fF, 4 GHz) gives 0.293 at Cex = 0 and 0.526 at Cex = 240 fF, and 0.414 and 0.549 at resonance |
+| the device model at any X against Equation 7 + gn (X - Xopt)^2 | `tests/test_equation7.py` | agrees where the mismatch term is 43 to 84 % of F - 1 |
+| the kit's correlation, by a lone-device probe of M1 at 2.55 mA and 4 GHz | `tests/test_device_noise.py` | ngspice gives 4.24e-22, 4.82e-22 and 3.84e-22 A^2/Hz with the gate shorted, on 2.74 nH and on 58.5 fF; the model with c = -j cigid gives 4.16e-22, 4.56e-22 and 3.82e-22, and with the flipped phase the inductive and capacitive cases are 21 % and 19 % off |
+| the half-circuit code reduces to Equation 7 at tt, ss_hot and ff_cold | `tests/test_half_noise.py` | F - 1 of 0.0506, 0.0502 and 0.0537 from both |
+| the predicted NF against ngspice `.noise` of the same half circuit at tt | `tests/test_half_noise.py` | F - 1 of 0.739 against 0.761 at 4 GHz, and a band maximum of 3.13 dB against 3.17 dB; Lg is the largest share (29 %) and M1's drain noise the next (24 %) |
+| the cascade against hand calculations, and G doubled and halved | `tests/test_cascade.py` | each moves the cascade NF and IIP3 by 1.25 to 2.30 dB |
+| the NF measurement on a 6 dB pad at 85 C and -40 C | `tests/test_measure.py` | within 0.0001 dB of the analytic NF |
+
+The NF measurement, `yucsize.measure`, takes the input-referred noise that ngspice writes after a noise analysis with `set sqrnoise`, in V^2/Hz against the source EMF, and gives F = 1 + inoise / (4 k 290 Rs). The bench's source resistors must be noiseless (`noisy=0`). Never give a resistor an instance `temp`, because ngspice adds TNOM to it. Without `sqrnoise` ngspice writes V/sqrt(Hz), and the figure is wrong by far more than any limit.
+
+    python -m yucsize.measure nf NOISE_FILE --rs 100 --band 3.1e9 5e9
+
+prints `nf_max_db` and `nf_max_at_hz`, and exits non-zero on a missing, garbled or short file or a band that the file does not cover.
 
 ## lna_core
 
@@ -103,6 +152,8 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 |---|---|---|---|
 | gate-source short | `gate_source_short.patch` joins the GP and SP buses | `make layout` | lvs (the ports GP and SP are shorted) |
 | guard ring deleted | `guard_ring_deleted.patch` skips the ring | `make layout` | `make check-guard-ring`, which prints `no guard ring` |
+| correlation sign flipped | `correlation_sign.patch` negates the 2\|c\| p alpha chi terms of Equation 7 | none | `make check-equation7`, which prints `Equation 7 disagrees with the minimized device model` |
+| correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
 
 ## Repository
 
