@@ -16,7 +16,7 @@ def device_tables():
     listed = json.loads(gmid.INDEX.read_text())["tables"]
     tables = {}
     for device in gmid.DEVICES:
-        for corner in gmid.CORNERS:
+        for corner in gmid.corner_names():
             assert gmid.table_path(device, corner).name in listed, f"{gmid.INDEX} does not list {device} at {corner}"
             tables[device, corner] = gmid.load(device, corner)
     print(f"read {len(tables)} device tables from {gmid.BUILD}", flush=True)

@@ -84,7 +84,7 @@ def test_lookup_matches_grid_points(device_tables):
     assert point.gdo_s == pytest.approx(tables.at(0.55, 0.0, 0.13, 4).gds_s, rel=1e-12)
 
 
-@pytest.mark.parametrize("corner", gmid.CORNERS)
+@pytest.mark.parametrize("corner", gmid.corner_names())
 @pytest.mark.parametrize("device", list(gmid.DEVICES))
 def test_capacitances_match_y_parameters(device_tables, device, corner, tmp_path):
     vgs_v, vds_v, length_um, fingers = Y_POINTS[device]

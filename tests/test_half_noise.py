@@ -79,7 +79,7 @@ def show_shares(shares, factor):
 
 
 # Reduction to Equation 7
-@pytest.mark.parametrize("corner", gmid.CORNERS)
+@pytest.mark.parametrize("corner", gmid.corner_names())
 def test_reduction_gives_equation7(corner):
     tables = gmid.load(gmid.DEVICE, corner)
     vgs = table_vgs(tables, CURRENT_A, VDS_V)

@@ -107,11 +107,15 @@ def test_half_current_against_a_second_deck(tmp_path):
 ])
 def test_bad_table_names_its_file(case, words, tmp_path):
     print(f"table case {case}", flush=True)
+    folder = tmp_path / case
+    if case == "garbled_tables":
+        folder.mkdir()
+        gmid.table_path("sg13_lv_nmos", "tt", folder).write_text("not a device table\n")
     with pytest.raises(InputError, match=words) as caught:
-        gmid.load("sg13_lv_nmos", "tt", CASES / case)
+        gmid.load("sg13_lv_nmos", "tt", folder)
     assert f"{case}/sg13_lv_nmos_tt.npz" in str(caught.value)
     out = tmp_path / "sizing.yaml"
-    assert size.main(["--tables", str(CASES / case), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 2
+    assert size.main(["--tables", str(folder), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 2
     assert not out.exists()
 
 

@@ -26,7 +26,6 @@ INDEX = BUILD / "index.json"
 # Devices with the sign of their gate and drain voltages
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 DEVICE = "sg13_lv_nmos"
-CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Grid
 FINGER_W_UM = 2.5
@@ -291,9 +290,15 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def sweep(devices=tuple(DEVICES), corners=CORNERS, folder=BUILD, jobs=None):
+def corner_names():
+    """The corners of the specification table, in its order."""
+    return tuple(spec.load_corners())
+
+
+def sweep(devices=tuple(DEVICES), corners=None, folder=BUILD, jobs=None):
     """Sweep every device at every corner, one ngspice run per length side by side, and store the tables."""
     folder = Path(folder)
+    corners = corner_names() if corners is None else corners
     for corner_name in corners:
         spec.corner(corner_name)
     plan = [(device, corner_name, length_um, folder / f"run_{device}_{corner_name}_l{length_um:g}")
@@ -488,7 +493,7 @@ def main():
     try:
         sweep()
         for device in DEVICES:
-            for corner_name in CORNERS:
+            for corner_name in corner_names():
                 tables = load(device, corner_name)
                 curve = tables.curve()
                 point = tables.at(0.55, VDS_V, LENGTH_UM, FINGERS)

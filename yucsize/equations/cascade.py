@@ -2,7 +2,8 @@
 
 import math
 
-from .noise import finite, positive
+from .network import finite_number
+from .noise import positive
 
 
 def stage_lists(values, gains, name):
@@ -17,7 +18,7 @@ def stage_lists(values, gains, name):
 
 def noise_factor_value(name, factor):
     """Refuse a noise factor that is not finite or lies below 1."""
-    factor = finite(name, factor)
+    factor = finite_number(name, factor)
     if factor < 1:
         raise ValueError(f"{name} must be at least 1, got {factor!r}")
     return factor
@@ -60,7 +61,7 @@ def noise_figure_db(factor):
 
 
 def noise_factor(figure_db):
-    figure_db = finite("noise figure", figure_db)
+    figure_db = finite_number("noise figure", figure_db)
     if figure_db < 0:
         raise ValueError(f"noise figure must be at least 0 dB, got {figure_db!r}")
     return 10 ** (figure_db / 10)
@@ -78,7 +79,7 @@ def intercept_dbm(amplitude_v, rs_ohm):
 
 def intercept_amplitude(power_dbm, rs_ohm):
     """EMF amplitude A in volts whose available power is power_dbm."""
-    power_w = 1e-3 * 10 ** (finite("power", power_dbm) / 10)
+    power_w = 1e-3 * 10 ** (finite_number("power", power_dbm) / 10)
     return math.sqrt(8 * positive("rs", rs_ohm) * power_w)
 
 

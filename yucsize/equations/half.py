@@ -11,8 +11,8 @@ from .. import spec
 from ..errors import InputError
 from .device import Device
 from .network import GROUND, Network, finite_number
+from .noise import REFERENCE_K
 
-REFERENCE_K = 290.0
 BAND_POINTS = 39
 EDGE_TOLERANCE = 1e-9
 

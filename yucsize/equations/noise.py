@@ -10,6 +10,8 @@ import sympy
 from scipy.constants import Boltzmann
 from scipy.optimize import minimize_scalar
 
+from .network import finite_complex, finite_number
+
 REFERENCE_K = 290.0
 FOUR_KT = 4 * Boltzmann * REFERENCE_K
 CORRELATION = 0.4
@@ -26,17 +28,9 @@ def positive(name, value):
     return float(value)
 
 
-def finite(name, value):
-    """Refuse a value that is not a finite real number."""
-    if isinstance(value, bool) or not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return float(value)
-
-
 def bounded_correlation(name, value):
     """Refuse a correlation coefficient whose magnitude exceeds 1."""
-    if not (isinstance(value, (int, float, complex, np.number)) and np.isfinite(value)):
-        raise ValueError(f"{name} must be finite, got {value!r}")
+    value = finite_complex(name, value)
     if abs(value) > 1:
         raise ValueError(f"{name} must have a magnitude of at most 1, got {value!r}")
     return value
@@ -69,7 +63,7 @@ def equation7(gm_s, alpha, gamma, delta, cgs_f, ct_f, rs_ohm, frequency_hz, corr
     cgs_f, ct_f = capacitances(cgs_f, ct_f)
     rs_ohm = positive("rs", rs_ohm)
     frequency_hz = positive("frequency", frequency_hz)
-    correlation = finite("correlation", correlation)
+    correlation = finite_number("correlation", correlation)
     if not 0 <= correlation <= 1:
         raise ValueError(f"correlation is the magnitude |c| and must lie in 0 to 1, got {correlation!r}")
 
@@ -183,7 +177,7 @@ def transfers(device, rs_ohm, reactance_ohm, omega):
 def device_factor(device, rs_ohm, reactance_ohm, frequency_hz):
     """Noise factor F (linear) of the small-signal input stage at a series source reactance X."""
     rs_ohm = positive("rs", rs_ohm)
-    reactance_ohm = finite("reactance", reactance_ohm)
+    reactance_ohm = finite_number("reactance", reactance_ohm)
     omega = 2 * math.pi * positive("frequency", frequency_hz)
 
     # Sum the correlated device noise at the output
