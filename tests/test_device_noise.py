@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy.constants import Boltzmann
-from scipy.optimize import brentq
 
 from yucsize import gmid, ngspice, spec
 from yucsize.equations.device import Device, drain_noise_with_gate, kit_correlation
@@ -42,12 +41,6 @@ class Bias:
     ngspice_vgs_v: float
 
 
-def table_vgs(tables, current_a, vds_v):
-    """The VGS at which the table gives a drain current."""
-    return brentq(lambda vgs: tables.at(vgs, vds_v, LENGTH_UM, FINGERS).id_a - current_a,
-                  tables.axes[0][0], tables.axes[0][-1], xtol=1e-9)
-
-
 def render_probe(termination, analysis, bias_vgs_v, inductor_h=0.0, capacitor_f=0.0):
     corner = spec.corner(CORNER)
     environment = Environment(loader=FileSystemLoader(CASES), undefined=StrictUndefined, keep_trailing_newline=True)
@@ -71,7 +64,7 @@ def terminations(bias):
 @pytest.fixture(scope="module")
 def bias(tmp_path_factory):
     tables = gmid.load(gmid.DEVICE, CORNER)
-    vgs = table_vgs(tables, CURRENT_A, VDS_V)
+    vgs = tables.vgs_for(CURRENT_A, VDS_V, LENGTH_UM, FINGERS)
     point = tables.at(vgs, VDS_V, LENGTH_UM, FINGERS)
     say(f"table bias of M1 for {CURRENT_A * 1e3:g} mA at VDS {VDS_V:g} V: VGS {vgs:.5f} V, gm {point.gm_s * 1e3:.2f} mS, "
         f"gdo {point.gdo_s * 1e3:.2f} mS, gamma {point.gamma:.3f}, delta {point.delta:.3f}, cigid {point.cigid:.3f}")

@@ -149,6 +149,19 @@ def test_points_on_each_edge_pass(device_tables, position):
         assert math.isfinite(tables.at(*point).id_a)
 
 
+def test_vgs_for_a_current(device_tables):
+    tables = device_tables["sg13_lv_nmos", "tt"]
+    vgs = tables.vgs_for(CURRENT_A, 0.45, 0.13, 88)
+    say(f"VGS for {CURRENT_A * 1e3:g} mA at 88 fingers: {vgs:.5f} V")
+    assert tables.at(vgs, 0.45, 0.13, 88).id_a == pytest.approx(CURRENT_A, rel=1e-6)
+    highest = tables.at(1.2, 0.45, 0.13, 88).id_a
+    assert tables.vgs_for(highest * 0.999, 0.45, 0.13, 88) < 1.2
+    for current in (highest * 1.001, -1e-6, math.nan):
+        say(f"asking for VGS at {current!r} A")
+        with pytest.raises(ValueError, match="outside the sg13_lv_nmos table"):
+            tables.vgs_for(current, 0.45, 0.13, 88)
+
+
 def test_curve_off_the_grid_is_refused(device_tables):
     say("asking for a VGS curve at VDS 0.47 V")
     with pytest.raises(ValueError, match="VDS 0.47 is not a point"):

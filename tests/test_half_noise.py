@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy.constants import Boltzmann
-from scipy.optimize import brentq
 
 from yucsize import gmid, ngspice, spec
 from yucsize.equations import half
@@ -53,12 +52,6 @@ def load_case(path=CASE):
         raise AssertionError(f"{path}: {error}") from None
 
 
-def table_vgs(tables, current_a, vds_v, length_um=LENGTH_UM, fingers=FINGERS):
-    """The VGS at which the table gives a drain current."""
-    return brentq(lambda vgs: tables.at(vgs, vds_v, length_um, fingers).id_a - current_a,
-                  tables.axes[0][0], tables.axes[0][-1], xtol=1e-9)
-
-
 def render_half(case, analysis):
     corner = spec.corner(case.corner)
     elements = {name: f"{value:.9g}" for name, value in vars(case.elements).items()}
@@ -82,7 +75,7 @@ def show_shares(shares, factor):
 @pytest.mark.parametrize("corner", gmid.corner_names())
 def test_reduction_gives_equation7(corner):
     tables = gmid.load(gmid.DEVICE, corner)
-    vgs = table_vgs(tables, CURRENT_A, VDS_V)
+    vgs = tables.vgs_for(CURRENT_A, VDS_V, LENGTH_UM, FINGERS)
     point = tables.at(vgs, VDS_V, LENGTH_UM, FINGERS)
     ct = point.cgs_total_f + CEX_F
     elements = load_case().elements
@@ -103,7 +96,7 @@ def test_reduction_gives_equation7(corner):
 
 def test_reduction_optimum_is_a_minimum():
     tables = gmid.load(gmid.DEVICE, "tt")
-    point = tables.at(table_vgs(tables, CURRENT_A, VDS_V), VDS_V, LENGTH_UM, FINGERS)
+    point = tables.at(tables.vgs_for(CURRENT_A, VDS_V, LENGTH_UM, FINGERS), VDS_V, LENGTH_UM, FINGERS)
     ct = point.cgs_total_f + CEX_F
     elements = load_case().elements
     elements = replace(elements, cex_f=CEX_F, ls_h=elements.rs_ohm * ct / point.gm_s)
@@ -140,7 +133,7 @@ def simulated(tmp_path_factory):
     length_um, fingers = case.device["l_um"], case.device["fingers"]
     m1 = tables.at(vgs1, vds1, length_um, fingers)
     m2_as_read = tables.at(vgs2, vds2, length_um, fingers)
-    m2 = tables.at(table_vgs(tables, id2, vds2, length_um, fingers), vds2, length_um, fingers)
+    m2 = tables.at(tables.vgs_for(id2, vds2, length_um, fingers), vds2, length_um, fingers)
     say(f"  table: M1 ID {m1.id_a * 1e3:.4f} mA, gm {m1.gm_s * 1e3:.2f} mS; M2 at its VGS as read ID "
         f"{m2_as_read.id_a * 1e3:.4f} mA, gm {m2_as_read.gm_s * 1e3:.2f} mS; M2 at VGS {m2.vgs_v:.4f} V for its "
         f"current, gm {m2.gm_s * 1e3:.2f} mS")

@@ -15,6 +15,7 @@ import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy.constants import Boltzmann, zero_Celsius
 from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
 
 from . import ngspice, spec
 from .errors import InputError
@@ -392,6 +393,16 @@ class Tables:
         return Point(device=self.device, corner=self.corner, temp_c=self.temp_c, vgs_v=float(vgs_v),
                      vds_v=float(vds_v), length_um=float(length_um), fingers=int(fingers),
                      finger_w_um=self.finger_w_um, gdo_s=float(gdo), **{name: float(value) for name, value in values.items()})
+
+    def vgs_for(self, id_a, vds_v, length_um, fingers):
+        """The VGS at which the table carries a drain current, refusing one outside the swept range."""
+        vgs = self.axes[0]
+        low, high = (self.interpolate(value, vds_v, length_um, fingers)["id_a"] for value in (vgs[0], vgs[-1]))
+        if not (math.isfinite(id_a) and low < id_a < high):
+            raise ValueError(f"drain current {id_a:g} A lies outside the {self.device} table at {self.corner} "
+                             f"({low:.4g} to {high:.4g} A at VDS {vds_v:g} V)")
+        return brentq(lambda value: self.interpolate(value, vds_v, length_um, fingers)["id_a"] - id_a,
+                      vgs[0], vgs[-1], xtol=1e-9)
 
     def curve(self, vds_v=VDS_V, length_um=LENGTH_UM, fingers=FINGERS):
         """The VGS curve at a drain voltage, length and finger count that lie on the grid."""
