@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise test clean
+.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise check-record test clean
 
 all: env sweep size views layout extract
 
@@ -74,7 +74,12 @@ check-equation7: $(VENV)/.done
 check-device-noise: $(VENV)/.done $(TABLES)
 	$(PY) -m pytest -q -s tests/test_device_noise.py
 
+# Refuse a committed record that breaks an invariant
+check-record: $(VENV)/.done $(TABLES)
+	$(PY) -m yucsize check $(RECORD)
+
 test: $(VENV)/.done
+	@start=$$(date +%s); $(MAKE) --no-print-directory check-record; status=$$?; echo "check-record took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/uwb_lna.toml; status=$$?; echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -39,7 +39,7 @@ First review of the plan
      - omega_T Ls falls to 25 ohm, and in one sizing S11 missed by only 0.19 dB at one corner, so a sizing with more margin passes.
      - medium
      - A second fault entry that re-checks omega_T Ls = Rs on the rebuilt record.
-     - Not built yet (``yucsize:review:DR4``).
+     - In part. The ``ls_halved_invariant`` fault halves Ls in the committed record, and ``signoff run`` must report it caught by ``make check-record``, which runs ``python -m yucsize check`` and prints ``broken: omega_T Ls = Rs at tt``. The ``ls_halved_s11`` fault waits for the sp bench on the extracted uwb_lna (``yucsize:review:DR4``).
    * - DR5
      - Correlation sign flip is invisible
      - Flipping the 2|c|p alpha chi term moves F by 0.19 % at p = 0.55, inside the 1 % tolerance.
@@ -63,7 +63,7 @@ First review of the plan
      - A network sized at tt to -14.1 dB reads -10.3 dB at ff_cold, and per-parameter bands can break omega_T Ls = Rs jointly.
      - medium
      - An S11 target of -12.5 dB at every corner before extraction, Ct set by the band match first, and the invariants held as constraints in refinement.
-     - Not built yet (``yucsize:review:DR8``).
+     - In part. ``tests/test_match.py::test_s11_at_three_corners`` takes the S11 of one input network (the record in ``tests/cases/invariants/``) from the equation core at tt, ss_hot and ff_cold, with each corner's device table, MIM, rppd and spiral values, and reports the worst corner whether it is listed first or last (-13.28, -12.50 and -12.59 dB, worst at ss_hot). ``make size`` holds S11 below -12.5 dB at all three corners, and ``tests/test_size.py`` holds a fresh record to that target and to the invariants. The refinement and the schematic sp bench at three corners are not built yet (``yucsize:review:DR8``).
    * - DR9
      - No step writes the extracted netlist
      - Sign-off simulates a cell with inductors only from its ``extracted`` netlist, which no step wrote, so every uwb_lna row fails on a fresh clone.
@@ -81,7 +81,7 @@ First review of the plan
      - VB is shared by both halves, so it is a virtual ground for the differential signal and Cbyp cannot move Sdd11. Sizing it as a series reactance gives 26 pF and a start-up past 200 ns.
      - medium
      - Cbyp sized for the common mode and start-up only, with the VB node near 10 pF.
-     - Not built yet (``yucsize:review:DR11``).
+     - In part. ``tests/test_match.py::test_cbyp_does_not_move_sdd11`` builds both halves on a shared VB with Cbyp and Mb, scales Cbyp by 10, and holds the change of Sdd11 over the band below 0.1 dB (it moves by about 1e-14 dB, while Scc11 moves, so Cbyp is in the network). ``make size`` sizes Cbyp from the start-up at ss_hot alone (3.3 pF in the committed record). The startup bench at ss_hot on the extracted netlist waits for uwb_lna (``yucsize:review:DR11``).
 
 Second set of cases and later findings
 --------------------------------------
@@ -109,7 +109,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - The plan took the settled gain from the end of the start-up run itself. A block that settles with a 120 ns time constant is ready at 266 ns and misses. A run that stops 200 ns after EN has reached only 81 % of the final gain, takes that as settled and puts the 1 dB point at 154 ns, which passes. No slow block can read above the limit this way.
      - high
      - The settled amplitude is taken from a second short transient that starts from the operating point with EN high. The start-up run lasts at least 240 ns after EN, and a run that has not come within 1 dB of the settled amplitude by its end gives no figure and fails.
-     - Not built yet. The measurement test on exponential envelopes, whose 266 ns case must read as a miss, comes with the startup bench (``yucsize:review:DR13``).
+     - In part. ``yucsize.measure`` takes the settled amplitude from a second run that starts from the operating point, refuses a run under 240 ns after EN or one that ends outside the 1 dB band, and ``tests/test_startup_measure.py`` holds it on exponential envelopes: a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and the same envelope over a 250 ns run is refused because it ends 1.16 dB low. The startup bench that uses the measurement is not built yet (``yucsize:review:DR13``).
    * - DR14
      - Spiral capacitance counted twice
      - The pi model holds each spiral's oxide capacitance, and klayout-pex also extracts capacitance on every cell that holds inductors. Tens of femtofarads per spiral then appear twice on RFIN, the gate path and the outputs. By the plan's own figures, 30 fF on the gate and 60 fF on RFIN move S11 by 1.2 dB, so closure would tune Cp, Cex and the load around capacitance that is not there, and the block as made would be tuned too high.

@@ -1,20 +1,17 @@
 """Half-circuit noise model tests."""
 
 import math
-from dataclasses import dataclass, replace
-from pathlib import Path
+from dataclasses import replace
 
 import numpy as np
 import pytest
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy.constants import Boltzmann
 
-from yucsize import gmid, ngspice, spec
+from yucsize import gmid, ngspice
 from yucsize.equations import half
 from yucsize.equations.noise import equation7
+from halfcase import CASE, load_case, operating_point, render
 
-CASES = Path(__file__).resolve().parent / "cases" / "noise"
-CASE = CASES / "half.yaml"
 CURRENT_A = 2.55e-3
 VDS_V = 0.45
 LENGTH_UM = 0.13
@@ -27,7 +24,6 @@ SIMULATION_TOLERANCE = 0.30
 CHECK_HZ = (3.1e9, 4e9, 5e9)
 REDUCED = half.LOSSES | {"rg", "cgd", "cgb", "pad", "gate net", "shunt", "cc", "cascode noise"}
 OUTPUT = "half.txt"
-OP_HEADER = ["src", "vgs1", "vds1", "vgs2", "vds2", "id1", "id2", "gm1", "gm2"]
 NOISE_HEADER = ["frequency", "inoise_spectrum"]
 
 
@@ -35,35 +31,6 @@ def say(text):
     print(text, flush=True)
 
 
-@dataclass(frozen=True)
-class Case:
-    corner: str
-    device: dict
-    bias: dict
-    elements: half.Elements
-
-
-def load_case(path=CASE):
-    data = spec.read_yaml(path)
-    try:
-        return Case(str(data["corner"]), dict(data["device"]), dict(data["bias"]),
-                    half.Elements.from_mapping(data["elements"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise AssertionError(f"{path}: {error}") from None
-
-
-def render_half(case, analysis):
-    corner = spec.corner(case.corner)
-    elements = {name: f"{value:.9g}" for name, value in vars(case.elements).items()}
-    series = {f"{name}_r": f"{value:.9g}" for name, value in case.elements.series_resistances().items()}
-    low, high = half.band()
-    environment = Environment(loader=FileSystemLoader(CASES), undefined=StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("half.sp.j2").render(
-        analysis=analysis, corner=corner.name, mos=corner.mos, temp_c=f"{corner.temp_c:g}",
-        model=case.device["model"], w_um=f"{case.device['w_um']:g}", l_um=f"{case.device['l_um']:g}",
-        fingers=case.device["fingers"], vb_v=f"{case.bias['vb_v']:g}", vdd_v=f"{case.bias['vdd_v']:g}",
-        points=half.BAND_POINTS, f_low_hz=f"{low:.9g}", f_high_hz=f"{high:.9g}", output=OUTPUT,
-        **elements, **series)
 
 
 def show_shares(shares, factor):
@@ -112,31 +79,14 @@ def test_reduction_optimum_is_a_minimum():
 def simulated(tmp_path_factory):
     case = load_case()
     say(f"simulating the test half of {CASE.name} at {case.corner}")
-    folder = tmp_path_factory.mktemp("half_op")
-    data, warnings = ngspice.run(folder, "half_op.sp", render_half(case, "op"), OUTPUT, OP_HEADER, rows=1)
-    for warning in warnings:
-        say(f"  ngspice: {warning}")
-    _, vgs1, vds1, vgs2, vds2, id1, id2, gm1, gm2 = data[0]
-    say(f"  op: M1 VGS {vgs1:.4f} V, VDS {vds1:.4f} V, ID {id1 * 1e3:.4f} mA, gm {gm1 * 1e3:.2f} mS; "
-        f"M2 VGS {vgs2:.4f} V, VDS {vds2:.4f} V, ID {id2 * 1e3:.4f} mA, gm {gm2 * 1e3:.2f} mS")
+    m1, m2, m2_as_read = operating_point(tmp_path_factory.mktemp("half_op"), case)
 
     folder = tmp_path_factory.mktemp("half_noise")
-    noise, warnings = ngspice.run(folder, "half_noise.sp", render_half(case, "noise"), OUTPUT, NOISE_HEADER,
+    noise, warnings = ngspice.run(folder, "half_noise.sp", render(case, case.elements, "noise", OUTPUT), OUTPUT, NOISE_HEADER,
                                   rows=half.BAND_POINTS)
     for warning in warnings:
         say(f"  ngspice: {warning}")
     assert np.allclose(noise[:, 0], half.band_grid(), rtol=1e-9), "ngspice's noise grid is not the model's band grid"
-
-    # Take M1 at its op point. M2's source sits above its bulk and the table has no
-    # VSB axis, so M2 is taken at its VDS and the VGS at which the table carries its current.
-    tables = gmid.load(case.device["model"], case.corner)
-    length_um, fingers = case.device["l_um"], case.device["fingers"]
-    m1 = tables.at(vgs1, vds1, length_um, fingers)
-    m2_as_read = tables.at(vgs2, vds2, length_um, fingers)
-    m2 = tables.at(tables.vgs_for(id2, vds2, length_um, fingers), vds2, length_um, fingers)
-    say(f"  table: M1 ID {m1.id_a * 1e3:.4f} mA, gm {m1.gm_s * 1e3:.2f} mS; M2 at its VGS as read ID "
-        f"{m2_as_read.id_a * 1e3:.4f} mA, gm {m2_as_read.gm_s * 1e3:.2f} mS; M2 at VGS {m2.vgs_v:.4f} V for its "
-        f"current, gm {m2.gm_s * 1e3:.2f} mS")
 
     reference = 4 * Boltzmann * REFERENCE_K * case.elements.rs_ohm
     return {

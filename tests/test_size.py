@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from yucsize import gmid, kit, ngspice, size
+from yucsize import gmid, invariants, kit, ngspice, passives, size
 from yucsize import record as sizing
 from yucsize.errors import InputError
 
@@ -32,6 +32,23 @@ def test_fresh_record_holds_every_corner_current(fresh):
     assert set(currents) == {"tt", "ss_hot", "ff_cold"}
     assert sizing.highest_current(fresh)[0] == "ff_cold"
     assert currents["ss_hot"] < currents["tt"] < currents["ff_cold"]
+
+
+def test_fresh_record_holds_the_invariants(fresh, tmp_path):
+    path = sizing.write(tmp_path / "sizing.yaml", fresh, ["fresh record of tests/test_size.py"])
+    broken = invariants.report(invariants.check(path))
+    assert broken == []
+
+
+def test_fresh_record_meets_the_targets(fresh):
+    predicted = fresh["network"]["predicted"]
+    print(f"predicted: {predicted}", flush=True)
+    assert max(predicted["s11_worst_db"].values()) <= passives.TARGETS["s11_db"]
+    assert min(predicted["gain_least_db"].values()) >= passives.TARGETS["gain_db"]
+    assert predicted["startup_ns"]["ss_hot"] <= passives.STARTUP_TARGET_S * 1e9
+    elements = fresh["network"]["elements"]
+    for name, (low, high) in fresh["network"]["bands"].items():
+        assert low <= elements[name] <= high, f"{name} {elements[name]:g} lies outside its band {low:g} to {high:g}"
 
 
 def test_every_device_stands_on_its_own(fresh):

@@ -419,6 +419,20 @@ class Tables:
                      id_a=self.values["id_a"][select], gm_s=self.values["gm_s"][select], path=self.path)
 
 
+def diode(tables, id_a, length_um, fingers):
+    """A diode-connected device, VDS = VGS, at the VGS where it carries a current."""
+    vgs = tables.axes[0]
+    low, high = vgs[0], min(vgs[-1], tables.axes[1][-1])
+
+    def current(value):
+        return tables.interpolate(value, value, length_um, fingers)["id_a"] - id_a
+
+    if not (math.isfinite(id_a) and current(low) < 0 < current(high)):
+        raise ValueError(f"diode current {id_a:g} A lies outside the {tables.device} table at {tables.corner}")
+    value = brentq(current, low, high, xtol=1e-9)
+    return tables.at(value, value, length_um, fingers)
+
+
 def load(device=DEVICE, corner="tt", folder=BUILD):
     """Read the stored tables of one device at one corner."""
     if device not in DEVICES:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import gmid, ngspice, spec
+from . import gmid, ngspice, passives, spec
 from . import record as sizing
 from .errors import InputError
 
@@ -42,6 +42,15 @@ REASONS = {
         "divided by ratio, with VCAS and the drain at the corner's VDD. The layout sizes every DC wire and via "
         "array for the highest of these currents."
     ),
+    "network": (
+        "Ls follows from omega_T Ls = Rs at tt for each Ct. Cex, Lg, Cc, Lp, Cp, LL and RL come from a "
+        "differential evolution search, with a fixed seed and generation count, over the closed forms at tt, "
+        "ss_hot and ff_cold. It holds S11 below -12.5 dB and the gain above 17.5 dB at every corner, keeps the "
+        "gain within 4 dB over the band, and then seeks the least NF at ss_hot. The spirals are taken at Q 15 and "
+        "the MIM capacitors at Q 50 at 4 GHz, with 60 fF of pad on RFIN and 40 fF on the gate net. Rg gives each "
+        "gate a 7.5 ns time constant, and Cbyp is the largest value tried whose start-up at ss_hot leaves 25 ns "
+        "of the 100 ns target to the DAC gate line and the PMOS mirror."
+    )
 }
 
 
@@ -65,8 +74,8 @@ def render_half(corner, devices, current_a):
 
 
 def half_currents(devices, current_a, folder=BUILD):
-    """Simulate one half at every corner and return its current in mA by corner."""
-    currents = {}
+    """Simulate one half at every corner and return its current in mA and M1's drain voltage by corner."""
+    currents, drains = {}, {}
     for corner in spec.load_corners().values():
         run = Path(folder) / f"half_{corner.name}"
         data, _ = ngspice.run(run, f"half_{corner.name}.sp", render_half(corner, devices, current_a), HALF_OUTPUT,
@@ -76,10 +85,11 @@ def half_currents(devices, current_a, folder=BUILD):
             raise InputError(run / HALF_OUTPUT, f"the half draws {drain_a!r} A, not a positive current")
         print(f"  {corner.name}: {drain_a * 1e3:.4f} mA at VDD {supply:g} V, VB {vb:.4f} V, M1 drain {vcas:.4f} V", flush=True)
         currents[corner.name] = significant(drain_a * 1e3)
-    return currents
+        drains[corner.name] = significant(vcas)
+    return currents, drains
 
 
-def size(table, current_a, folder=BUILD):
+def size(table, current_a, folder=BUILD, tables_folder=gmid.BUILD):
     """Size M1, M2 and the dummies from the tt table, then simulate one half at every corner."""
     first = gmid.pick(table, current_a, GM_ID, gmid.FINGER_W_UM, 2 * UNITS)
 
@@ -93,7 +103,8 @@ def size(table, current_a, folder=BUILD):
         "dummy": {**device, "w_um": DUMMY_FINGERS * gmid.FINGER_W_UM, "fingers": DUMMY_FINGERS, "count": DUMMY_COUNT},
     }
     print("simulating one half under replica bias at each corner", flush=True)
-    return {
+    currents, drains = half_currents(devices, current_a, folder)
+    data = {
         "block": "uwb_lna",
         "kit": "ihp-sg13g2",
         "devices": devices,
@@ -110,11 +121,40 @@ def size(table, current_a, folder=BUILD):
             "half": {
                 "replica_fingers": REPLICA_FINGERS,
                 "ratio": significant(first.fingers / REPLICA_FINGERS),
-                "id_ma": half_currents(devices, current_a, folder),
+                "id_ma": currents,
+                "drain_v": drains,
             },
         },
         "reasons": REASONS,
     }
+    data["network"] = size_network(data, tables_folder)
+    return data
+
+
+def size_network(data, folder):
+    """Size the passives of one half from the equation core at every corner, with their bands."""
+    print("sizing the input match and the load from the closed forms at every corner", flush=True)
+    sizer = passives.Sizer(data, folder)
+    values = sizer.size()
+    figures = sizer.figures(values, nf_points=sizer.band_grid)
+    for corner in sizer.corners:
+        name = corner.name
+        print(f"  {name}: worst S11 {figures['s11'][name]:.2f} dB, gain {figures['least_gain'][name]:.2f} to "
+              f"{figures['greatest_gain'][name]:.2f} dB", flush=True)
+    print(f"  ss_hot: predicted NF {figures['nf_ss_hot']:.2f} dB", flush=True)
+
+    # Size Cbyp from the start-up at ss_hot, then predict the start-up at every corner
+    print(f"sizing Cbyp, with Rg {values['rg_ohm']:g} ohm from the gate's time constant", flush=True)
+    values["cbyp_f"], model = passives.size_cbyp(sizer, values)
+    ready = {}
+    for corner in sizer.corners:
+        ready[corner.name] = model.ready_s(corner, values["cbyp_f"])
+        print(f"  {corner.name}: start-up {ready[corner.name] * 1e9:.1f} ns with Cbyp {values['cbyp_f'] * 1e12:.3g} pF",
+              flush=True)
+    constants = model.time_constants(sizer.nf_corner, values["cbyp_f"])
+    bands = sizer.bands(values)
+    bands["cbyp_f"] = passives.cbyp_band(model, sizer.nf_corner, values["cbyp_f"])
+    return passives.section(values, bands, figures, ready, constants)
 
 
 def main(argv=None):
@@ -129,12 +169,12 @@ def main(argv=None):
         table = tables.curve(gmid.VDS_V, gmid.LENGTH_UM, gmid.FINGERS)
         current = gmid.core_current_a()
         print(f"sizing M1 for {current * 1e3:g} mA at gm/ID {GM_ID:g} S/A", flush=True)
-        data = size(table, current, args.runs)
+        data = size(table, current, args.runs, args.tables)
         header = [
-            "uwb_lna sizing record, generated by python -m yucsize.size (yucsize/size.py) from the tt gm/ID sweep",
-            "and a whole-device run of one half at each corner. make size writes it to build/views/, and",
-            "make commit-views copies it to design/uwb_lna/. Edit the generator, not this file.",
-            "The equation core replaces the first pick of M1 later.",
+            "uwb_lna sizing record, generated by python -m yucsize.size (yucsize/size.py) from the gm/ID tables,",
+            "a whole-device run of one half at each corner and the equation core's match, gain, noise and",
+            "start-up at every corner. make size writes it to build/views/, and make commit-views copies it to",
+            "design/uwb_lna/. Edit the generator, not this file. M1 is still the first pick from the tt table.",
         ]
         path = sizing.write(Path(args.out), data, header)
         sizing.load(path)

@@ -78,6 +78,13 @@ class Elements:
     def mim_ohm(self, farad):
         return 1 / (2 * math.pi * self.q_frequency_hz * farad * self.mim_q)
 
+    def losses(self, without=()):
+        """The spirals' and the MIMs' series resistances, zero for a loss taken out."""
+        series = self.series_resistances()
+        spiral = {name: 0.0 if "spiral loss" in without else series[name] for name in ("lp", "lg", "ls", "ll")}
+        mim = {name: 0.0 if "mim loss" in without else series[name] for name in ("cp", "cc", "cex")}
+        return spiral, mim
+
     def series_resistances(self):
         """The series resistance of every spiral and MIM, by element."""
         return {
@@ -159,53 +166,58 @@ class HalfCircuit:
 
     def network(self, frequency_hz, reactance_ohm):
         """The half's network at one frequency, with the source in Norton form."""
-        elements, out, temperature = self.elements, self.without, self.temperature_k
         network = Network(frequency_hz)
-        series = elements.series_resistances()
-        spiral = {name: 0.0 if "spiral loss" in out else series[name] for name in ("lp", "lg", "ls", "ll")}
-        mim = {name: 0.0 if "mim loss" in out else series[name] for name in ("cp", "cc", "cex")}
-
-        def noisy(name, ohm):
-            return {"noise": name, "temperature_k": temperature} if ohm > 0 else {}
 
         # Source EMF behind Rs + jX, without its own noise
-        source = complex(elements.rs_ohm, reactance_ohm)
+        source = complex(self.elements.rs_ohm, reactance_ohm)
         network.impedance("rfin", GROUND, source)
         network.signal("source", GROUND, "rfin")
+        self.stamp(network)
+        return network, source
+
+    def stamp(self, network, prefix="", vb=GROUND):
+        """Add the half from its RFIN node to its output, with Rg's far end on vb.
+
+        Every node and noise source of the half is named with prefix first.
+        """
+        elements, out, temperature = self.elements, self.without, self.temperature_k
+        spiral, mim = elements.losses(out)
+        rfin, inner, gate, source, drain, output = (prefix + name for name in ("rfin", "a", "g", "s", "x", "out"))
+
+        def noisy(name, ohm):
+            return {"noise": prefix + name, "temperature_k": temperature} if ohm > 0 else {}
 
         # Shunt resonator and pad on RFIN
         if "shunt" not in out:
-            network.inductor("rfin", GROUND, elements.lp_h, spiral["lp"], **noisy("Lp", spiral["lp"]))
-            network.capacitor("rfin", GROUND, elements.cp_f, mim["cp"], **noisy("Cp", mim["cp"]))
+            network.inductor(rfin, GROUND, elements.lp_h, spiral["lp"], **noisy("Lp", spiral["lp"]))
+            network.capacitor(rfin, GROUND, elements.cp_f, mim["cp"], **noisy("Cp", mim["cp"]))
         if "pad" not in out:
-            network.capacitor("rfin", GROUND, elements.cpad_f)
+            network.capacitor(rfin, GROUND, elements.cpad_f)
 
         # Coupling capacitor, gate inductor and gate bias
         if "cc" in out:
-            inner = "rfin"
+            inner = rfin
         else:
-            inner = "a"
-            network.capacitor("rfin", inner, elements.cc_f, mim["cc"], **noisy("Cc", mim["cc"]))
-        network.inductor(inner, "g", elements.lg_h, spiral["lg"], **noisy("Lg", spiral["lg"]))
+            network.capacitor(rfin, inner, elements.cc_f, mim["cc"], **noisy("Cc", mim["cc"]))
+        network.inductor(inner, gate, elements.lg_h, spiral["lg"], **noisy("Lg", spiral["lg"]))
         if "gate net" not in out:
-            network.capacitor("g", GROUND, elements.cgnet_f)
+            network.capacitor(gate, GROUND, elements.cgnet_f)
         if "rg" not in out:
-            network.resistor("g", GROUND, elements.rg_ohm, "Rg", temperature)
+            network.resistor(gate, vb, elements.rg_ohm, prefix + "Rg", temperature)
 
         # Input device with Cex and Ls
-        network.capacitor("g", "s", elements.cex_f, mim["cex"], **noisy("Cex", mim["cex"]))
-        self.m1.stamp(network, "M1", "x", "g", "s", GROUND)
-        network.inductor("s", GROUND, elements.ls_h, spiral["ls"], **noisy("Ls", spiral["ls"]))
+        network.capacitor(gate, source, elements.cex_f, mim["cex"], **noisy("Cex", mim["cex"]))
+        self.m1.stamp(network, prefix + "M1", drain, gate, source, GROUND)
+        network.inductor(source, GROUND, elements.ls_h, spiral["ls"], **noisy("Ls", spiral["ls"]))
 
         # Cascode with its gate at AC ground, then the load
-        self.m2.stamp(network, "M2", "out", GROUND, "x", GROUND)
-        network.inductor("out", GROUND, elements.ll_h, spiral["ll"], **noisy("LL", spiral["ll"]))
+        self.m2.stamp(network, prefix + "M2", output, GROUND, drain, GROUND)
+        network.inductor(output, GROUND, elements.ll_h, spiral["ll"], **noisy("LL", spiral["ll"]))
         if "rl noise" in out:
-            network.resistor("out", GROUND, elements.rl_ohm)
+            network.resistor(output, GROUND, elements.rl_ohm)
         else:
-            network.resistor("out", GROUND, elements.rl_ohm, "RL", temperature)
-        network.capacitor("out", GROUND, elements.cmix_f)
-        return network, source
+            network.resistor(output, GROUND, elements.rl_ohm, prefix + "RL", temperature)
+        network.capacitor(output, GROUND, elements.cmix_f)
 
     def noise_factor(self, frequency_hz, reactance_ohm=0.0):
         """F (linear) with a series reactance X added to the source, and each source's share of F - 1."""

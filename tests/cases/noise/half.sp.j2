@@ -55,6 +55,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata {{ output }} vgs1 vds1 vgs2 vds2 id1 id2 gm1 gm2
+{% elif analysis == "ac" %}
+ac lin {{ points }} {{ f_low_hz }} {{ f_high_hz }}
+
+* Split the node voltages into real vectors for wrdata
+let rfin_re = real(v(rfin))
+let rfin_im = imag(v(rfin))
+let out_re = real(v(out))
+let out_im = imag(v(out))
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {{ output }} rfin_re rfin_im out_re out_im
 {% else %}
 * Write densities in V^2/Hz, as ngspice writes V/sqrt(Hz) by default
 set sqrnoise

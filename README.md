@@ -2,7 +2,7 @@
 
 yucsize sizes duty-cycled UWB receive front ends on IHP SG13G2 1.2 V CMOS. It reads the block's YAML specification and corner list, sweeps its own gm/ID tables in ngspice, writes a sizing record, and from that record draws every view that sign-off needs: an xschem schematic and its SPICE netlist, and a layout drawn with klayout.db around the kit's PCells. The block it is proven on is `uwb_lna`, a differential cascode LNA with inductive source degeneration and a 5-bit bias DAC.
 
-This release builds the first cell, `lna_core`, through layout and sign-off, the device tables at three corners and the noise half of the equation core. Everything else of the specification is listed in `signoff/pending`.
+This release builds the first cell, `lna_core`, through layout and sign-off, the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives and the invariant check of a sizing record. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -31,6 +31,7 @@ The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, a
 | size | `make size` | `build/views/sizing.yaml`, the sizing record just computed |
 | views | `make views` | `build/views/lna_core.sch` and its netlist `build/views/lna_core.spice`, from the committed record |
 | layout | `make layout` | `build/gds/lna_core.gds`, from the committed record |
+| check-record | `make check-record` | nothing; refuses a committed record that breaks an invariant |
 | extract | `make extract` | nothing yet, since no cell holds inductors |
 | commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, schematic `design/uwb_lna/lna_core.sch` and netlist `cells/lna_core.spice` |
 
@@ -107,6 +108,61 @@ The NF measurement, `yucsize.measure`, takes the input-referred noise that ngspi
 
 prints `nf_max_db` and `nf_max_at_hz`, and exits non-zero on a missing, garbled or short file or a band that the file does not cover.
 
+## Match, gain and start-up
+
+The match and gain half of the equation core is `yucsize/equations/match.py`. It extends Equation 3 of the reference paper (Section 4.1.1) with the shunt resonator (Lp, Cp and the pad on RFIN), the series Cc, Rg and the gate net, Cgd, M1's gds and the cascode that loads M1's drain, and Equation 4 (Section 4.1.2) with the parallel load LL || RL and Cmix. Cgd sees M1's drain swing, which the cascode holds near -1 times the gate-source voltage, so it acts nearly doubled at the gate and splits the match into a series and a parallel resonance. The closed forms use only arithmetic, so the same functions give sympy expressions and numbers.
+
+| Function | Gives |
+|---|---|
+| `Match(elements, m1, m2)` | Zin, S11 against the 50 ohm half source, and the gain referred to half the source EMF, over any frequency grid |
+| `at_corner(elements, corner)` | the elements at a corner: MIM capacitance by the kit's `cap_carea`, Rg and RL by its `rsh_rppd`, and each spiral's resistance by topmetal_rsh_factor (1 + 3800 ppm/K (T - 27 C)) |
+| `pair(...)` | Sdd11 and Scc11 of both halves with their Rg ends on VB, which carries Cbyp and Mb |
+| `omega_t_ls_error` | omega_T Ls / Rs - 1 with omega_T = gm / Ct |
+
+Until the inductor2 model splits a spiral's resistance into its DC and skin parts, the corner factor scales the whole resistance (1.34 at ss_hot and 0.67 at ff_cold).
+
+`yucsize/equations/startup.py` integrates the start-up from EN: the current into VB through optional lags for the DAC gate line and the PMOS mirror, VB with Cbyp, Mb from the table as a diode, and each gate charged through Rg. The start-up time is when the gain at f_tone, from `Match` at each gate voltage, last enters the 1 dB band about its settled value. `yucsize.measure` reads the same figure from a transient. It takes the output amplitude cycle by cycle, takes the settled amplitude from a second run that starts from the operating point, refuses a run shorter than 240 ns after EN, and gives no figure for a run that ends outside the 1 dB band.
+
+### Sizing the passives
+
+`make size` sizes the passives of one half after the devices. Ls follows from omega_T Ls = Rs at tt for each Ct. A differential evolution search (fixed seed and generation count) over the closed forms at tt, ss_hot and ff_cold sets Cex, Lg, Cc, Lp, Cp, LL and RL. It holds S11 below -12.5 dB and the gain above 17.5 dB at every corner, keeps the gain within 4 dB over the band, and then seeks the least NF at ss_hot. The spirals are taken at Q 15 and the MIM capacitors at Q 50 at 4 GHz, with 60 fF of pad on RFIN and 40 fF on the gate net. Rg gives each gate a 7.5 ns time constant. Cbyp is the largest of 2.2, 3.3, 4.7, 6.8 and 10 pF whose start-up at ss_hot stays within 75 ns, which leaves 25 ns of the 100 ns target to the DAC gate line and the PMOS mirror. Each element carries a band, from the margin of each figure to its target over the figure's slope, capped at 20 %, and Ls and Cex are also held to the 5 % of omega_T Ls = Rs. The record keeps the elements, the bands and the predicted figures under `network`.
+
+The committed record of this release (`make commit-views`) predicts:
+
+| Corner | Worst S11 (dB) | Gain (dB) | Start-up (ns) |
+|---|---|---|---|
+| tt | -14.02 | 18.35 to 21.58 | 59.0 |
+| ss_hot | -12.50 | 17.51 to 20.53 | 74.6 |
+| ff_cold | -12.63 | 19.00 to 22.46 | 47.3 |
+
+with Lp 2.34 nH, Cp 538 fF, Cc 2.18 pF, Lg 2.31 nH, Cex 376 fF, Ls 834 pH, LL 5.69 nH, RL 416 ohm, Rg 2.63 kohm and Cbyp 3.3 pF. The predicted NF at ss_hot is 4.59 dB, above the 3.8 dB target before extraction, so that row stays open in `signoff/pending`. S11 at ss_hot and the least gain at ss_hot sit on their targets, so their bands are one-sided.
+
+| Check | Test | Result in this release |
+|---|---|---|
+| Equations 3 and 4 re-derived from the small-signal circuit by sympy | `tests/test_match_sympy.py` | the nodal solution equals the core's forms with Cc, Cgd, gds and the cascode; with Cc infinite and Cgd zero Equation 3 comes back as printed, and with the paper's series load Equation 4; three wrong forms are told apart |
+| closed forms against the nodal noise network | `tests/test_match.py` | gain and Sdd11 agree to 1e-9 |
+| S11 and gain against ngspice, test half circuit at tt | `tests/test_match_ngspice.py` | S11 at 4 GHz 0.264 at +174.5 deg against 0.242 at +178.5 deg, worst S11 -6.80 against -7.20 dB, complex S11 within 0.1 over the band; gain at 4 GHz 4.18 at +144.0 deg against 4.40 at +138.2 deg, least gain 9.49 against 9.65 dB; Ls up 30 % and Lg down 20 % move both in ngspice's sense; a doubled gain and S11 from conj(Zin) are caught |
+| start-up time against ngspice, test half circuit at ss_hot with Cbyp 5 pF | `tests/test_startup.py` | 55.30 ns predicted against 54.86 ns measured, within 25 %; half and double the prediction are caught |
+| start-up measurement on exponential envelopes | `tests/test_startup_measure.py` | a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and is refused over a 250 ns run |
+| S11 at three corners (DR8) | `tests/test_match.py` | -13.28, -12.50 and -12.59 dB for the test record, worst at ss_hot whether listed first or last |
+| Cbyp scaled by 10 (DR11) | `tests/test_match.py` | Sdd11 moves by about 1e-14 dB, while Scc11 moves |
+
+The test half circuit of the ngspice checks (`tests/cases/noise/half.yaml`) is not a matched design (Re(Zin) is about 29 ohm at 4 GHz), because it exists to hold the model against the simulator, not to meet the specification.
+
+### Checking a record
+
+    python -m yucsize check design/uwb_lna/sizing.yaml
+
+checks a sizing record against the invariants below, prints each with its figure, and exits with 0 when all hold, 1 when any is broken (naming each one) and 2 when the record or a table cannot be read. `make check-record` runs it on the committed record, and `make test` runs that first.
+
+| Invariant | Tolerance |
+|---|---|
+| omega_T Ls = Rs at tt | 5 % |
+| Re(Zin) across 3.1 to 5 GHz at every corner | within the 0.519 to 1.925 Rs that S11 of -10 dB allows |
+| the predicted NF's code reduced to Equation 7 at every corner (losses, Rg, Cgd and the cascode's noise off, c = +j0.4, Ls at that corner's omega_T) | 1 % on F - 1 |
+
+`tests/test_invariants.py` holds omega_T Ls at 1.051 and 0.949 Rs as refused and at 1.049 and 0.951 Rs as accepted, a record with Ls up 8 % and Cp tripled as refused for both reasons with both figures, and a missing, empty, garbled or incomplete record as unreadable with its file named.
+
 ## lna_core
 
 `lna_core` holds the input pair M1 and the cascode pair M2 of both halves. The M1 row is placed as dummy, A B B A A B B A, dummy, so both devices share one centroid. Gates join on Metal2 buses above the row, sources on Metal2 buses below it, and drains on Metal3 tracks over the devices, each strapped by Metal4 of the same width. Each drain track rises at the row's end, on Metal3 and Metal4 tied by Via3, to its cascode source bus. Each cascode's drain track fills the row's height and leaves at its centre on Metal3. A P+ substrate-tap ring tied to VSS encloses the M1 row, and a second hole of the same ring encloses the cascodes. Every dummy terminal is tied to the ring.
@@ -154,6 +210,7 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | guard ring deleted | `guard_ring_deleted.patch` skips the ring | `make layout` | `make check-guard-ring`, which prints `no guard ring` |
 | correlation sign flipped | `correlation_sign.patch` negates the 2\|c\| p alpha chi terms of Equation 7 | none | `make check-equation7`, which prints `Equation 7 disagrees with the minimized device model` |
 | correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
+| Ls halved in the record | `ls_halved_invariant.patch` halves Ls in the committed record | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` |
 
 ## Repository
 
