@@ -98,6 +98,16 @@ class Elements:
         }
 
 
+def parts_taken_out(elements, without, known):
+    """Refuse elements that are not an Elements and a part that is not known; return the parts as a set."""
+    if not isinstance(elements, Elements):
+        raise ValueError(f"elements must be an Elements, got {type(elements).__name__}")
+    without = frozenset(without)
+    if not without <= known:
+        raise ValueError(f"unknown parts {', '.join(sorted(without - known))}; known are {', '.join(sorted(known))}")
+    return without
+
+
 def band(path=spec.SPEC):
     """The band edges of the specification in Hz."""
     data = spec.load_spec(path)
@@ -140,12 +150,8 @@ class HalfCircuit:
 
     def __init__(self, elements, m1, m2, temperature_k=None, without=(), correlation=None, device_temp_k=None,
                  edges=None):
-        if not isinstance(elements, Elements):
-            raise ValueError(f"elements must be an Elements, got {type(elements).__name__}")
         self.elements = elements
-        self.without = frozenset(without)
-        if not self.without <= PARTS:
-            raise ValueError(f"unknown parts {', '.join(sorted(self.without - PARTS))}; known are {', '.join(sorted(PARTS))}")
+        self.without = parts_taken_out(elements, without, PARTS)
         self.temperature_k = m1.temp_k if temperature_k is None else finite_number("temperature", temperature_k)
         if self.temperature_k <= 0:
             raise ValueError(f"temperature must be positive, got {temperature_k!r}")

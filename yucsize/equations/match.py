@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import kit
 from .device import Device
-from .half import Elements, HalfCircuit, band_grid
+from .half import HalfCircuit, band_grid, parts_taken_out
 from .network import GROUND, Network, finite_number
 
 # Parts that can be taken out of the closed forms
@@ -117,12 +117,8 @@ class Match:
     """
 
     def __init__(self, elements, m1, m2, without=()):
-        if not isinstance(elements, Elements):
-            raise ValueError(f"elements must be an Elements, got {type(elements).__name__}")
         self.elements = elements
-        self.without = frozenset(without)
-        if not self.without <= PARTS:
-            raise ValueError(f"unknown parts {', '.join(sorted(self.without - PARTS))}; known are {', '.join(sorted(PARTS))}")
+        self.without = parts_taken_out(elements, without, PARTS)
         shared = self.without & {"gds", "cgd", "cgb"}
         self.m1 = Device.from_point(m1, without=shared)
         self.m2 = Device.from_point(m2, without=shared & {"gds"})
