@@ -129,7 +129,7 @@ def test_bad_lag_is_refused(lags, words):
 # Replica
 def test_replica_carries_its_current_at_the_settled_vb(device_tables):
     tables = device_tables[gmid.DEVICE, CORNER]
-    replica = startup.Replica(tables)
+    replica = startup.Replica(tables, LENGTH_UM, REPLICA_FINGERS)
     current = CORE_CURRENT_A * REPLICA_FINGERS / FINGERS
     vb = replica.settled_v(current)
     point = tables.at(vb, vb, LENGTH_UM, REPLICA_FINGERS)
@@ -143,7 +143,7 @@ def test_replica_carries_its_current_at_the_settled_vb(device_tables):
 @pytest.mark.parametrize("current_a, words", [(1.0, "outside Mb's curve"), (0.0, "must be positive"),
                                               (math.nan, "must be a finite number")])
 def test_replica_current_outside_its_curve_is_refused(device_tables, current_a, words):
-    replica = startup.Replica(device_tables[gmid.DEVICE, CORNER])
+    replica = startup.Replica(device_tables[gmid.DEVICE, CORNER], LENGTH_UM, REPLICA_FINGERS)
     say(f"replica asked for {current_a!r} A")
     with pytest.raises(ValueError, match=words):
         replica.settled_v(current_a)
@@ -342,7 +342,7 @@ def simulated(device_tables, tmp_path_factory):
     corner = spec.corner(CORNER)
     tables = device_tables[gmid.DEVICE, CORNER]
     elements = load_elements()
-    replica = startup.Replica(tables)
+    replica = startup.Replica(tables, LENGTH_UM, REPLICA_FINGERS)
     current = CORE_CURRENT_A * REPLICA_FINGERS / FINGERS
     vb = replica.settled_v(current)
 

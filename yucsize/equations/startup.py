@@ -19,9 +19,7 @@ STEPS = 20000
 # Fixed-step RK4 stays stable to about 2.8 on the real axis; hold a margin below that
 STABLE_PRODUCT = 2.0
 
-# Replica, a diode-connected slice of M1
-REPLICA_LENGTH_UM = 0.13
-REPLICA_FINGERS = 4
+# VB grid of the replica's curve
 REPLICA_STEP_V = 1e-3
 
 # Gain grid of tone_gain
@@ -111,7 +109,7 @@ class Replica:
     and the settled point see the same curve.
     """
 
-    def __init__(self, tables, length_um=REPLICA_LENGTH_UM, fingers=REPLICA_FINGERS, step_v=REPLICA_STEP_V):
+    def __init__(self, tables, length_um, fingers, step_v=REPLICA_STEP_V):
         self.tables = tables
         self.length_um = length_um
         self.fingers = fingers
@@ -190,10 +188,10 @@ def fastest_rate(path, replica, vb_v):
     return max(rows)
 
 
-def settle(path, replica_tables, gain_at, steps=STEPS, span_s=SPAN_S):
+def settle(path, replica, gain_at, steps=STEPS, span_s=SPAN_S):
     """Integrate the start-up from VB = Vg = 0 at EN and find when the gain settles.
 
-    replica_tables is a Replica, or the device tables to build one from. gain_at(vg)
+    replica is a Replica, or any object with its methods. gain_at(vg)
     gives |gain| at the tone for M1's gate at vg. The step count is fixed, and the
     gain is taken from the end of the run backwards until it first lies outside the
     1 dB band about its settled value, so it is never asked at a gate voltage that
@@ -201,7 +199,6 @@ def settle(path, replica_tables, gain_at, steps=STEPS, span_s=SPAN_S):
     """
     if not isinstance(path, StartupPath):
         raise ValueError(f"path must be a StartupPath, got {type(path).__name__}")
-    replica = replica_tables if hasattr(replica_tables, "settled_v") else Replica(replica_tables)
     span_s = positive_value("span", span_s)
     if span_s < MIN_SPAN_S:
         raise ValueError(f"span {span_s * 1e9:g} ns is under {MIN_SPAN_S * 1e9:g} ns, too short to judge the start-up")
