@@ -9,7 +9,10 @@ BUILT := build/views
 RECORD := design/uwb_lna/sizing.yaml
 SIZED := $(BUILT)/sizing.yaml
 NETLIST := $(BUILT)/lna_core.spice
+INPUT_NETLIST := $(BUILT)/lna_input.spice
+MODEL := $(BUILT)/inductor2.spice
 GDS := build/gds/lna_core.gds
+INPUT_GDS := build/gds/lna_input.gds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
@@ -42,10 +45,14 @@ $(SIZED): $(TABLES) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
 	$(PY) -m yucsize.size --tables $(dir $(TABLES)) --out $@
 
 # Write schematics and netlists from the committed record, never from the tables
-views: $(NETLIST)
+views: $(NETLIST) $(INPUT_NETLIST) $(MODEL)
 
-$(NETLIST): $(RECORD) $(VENV)/.done $(SOURCES)
+$(NETLIST) $(INPUT_NETLIST) &: $(RECORD) $(VENV)/.done $(SOURCES)
 	$(PY) -m yucsize.views --record $(RECORD) --out $(BUILT)
+
+# Write the spiral model from its formulas
+$(MODEL): $(VENV)/.done yucsize/inductor.py yucsize/kit.py
+	$(PY) -m yucsize.inductor --out $@
 
 # Refresh the committed record and views from a fresh build
 commit-views: size
@@ -53,16 +60,26 @@ commit-views: size
 	$(MAKE) views
 	cp $(BUILT)/lna_core.sch design/uwb_lna/lna_core.sch
 	cp $(NETLIST) cells/lna_core.spice
+	cp $(BUILT)/lna_input.sch design/uwb_lna/lna_input.sch
+	cp $(INPUT_NETLIST) cells/lna_input.spice
+	cp $(MODEL) models/inductor2.spice
 
 # Draw the layouts
-layout: $(GDS)
+layout: $(GDS) $(INPUT_GDS)
 
 $(GDS): $(RECORD) $(VENV)/.done $(SOURCES)
 	$(PY) -m yucsize.layout.lna_core --record $(RECORD) --out $@
 
+$(INPUT_GDS): $(RECORD) $(VENV)/.done $(SOURCES)
+	$(PY) -m yucsize.layout.lna_input --record $(RECORD) --out $@
+
 # Extract cells with inductors
-extract: layout
-	@echo "extract: no cell holds inductors yet, so klayout-pex has nothing to extract"
+EXTRACTED := build/extracted/lna_input.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(INPUT_GDS) $(VENV)/.done $(SOURCES)
+	$(PY) -m yucsize.extract --gds $(INPUT_GDS) --cell lna_input --ports "RFIN G VSS" --out $@
 
 check-guard-ring: $(VENV)/.done
 	$(PY) -m yucsize.guard_ring $(GDS)

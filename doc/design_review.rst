@@ -69,7 +69,7 @@ First review of the plan
      - Sign-off simulates a cell with inductors only from its ``extracted`` netlist, which no step wrote, so every uwb_lna row fails on a fresh clone.
      - high
      - ``yucsize.extract`` runs klayout-pex after the layout, and every sizing fault builds with ``make views layout extract``.
-     - Not built yet. ``make extract`` exists and runs in CI after the layout, but no cell holds inductors, so klayout-pex is not run (``yucsize:review:DR9``).
+     - In part. ``make extract`` runs ``python -m yucsize.extract``, klayout-pex 2.5D, on ``lna_input`` after ``make layout``, so a fresh clone in CI has ``build/extracted/lna_input.spice`` before ``signoff run``, which accepts it (556.3 fF of capacitance against 123 fF in Magic's extraction). Every fault whose build is ``make views layout extract`` now extracts ``lna_input`` again. The extraction of ``uwb_lna`` and the ``ls_halved_s11`` fault wait for the block (``yucsize:review:DR9``).
    * - DR10
      - CI budget booked to the wrong steps
      - The budget summed to exactly 60 minutes with no reserve, gave 12 minutes to checks of about 20 s, and left refinement unbounded.
@@ -86,7 +86,7 @@ First review of the plan
 Second set of cases and later findings
 --------------------------------------
 
-These findings were raised against the plan after ``lna_core`` was built, and the plan holds the fix for each. Except for DR15, the parts they concern are not built yet, so each of the others stands in ``signoff/pending`` under the key given.
+These findings were raised against the plan after ``lna_core`` was built, and the plan holds the fix for each. Where the covering test or run does not exist yet, or exists in part, the finding stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - The locked table puts topmetal_rsh_factor at 1.1 at ss_hot and 0.9 at ff_cold, and TopMetal2's sheet resistance climbs by 3800 ppm/K, about 22 % between 27 C and 85 C. An inductor model that takes only geometry leaves every spiral at its nominal resistance at ss_hot instead of about 1.34 times that. With Q = 10, Lg alone is then short by about 3 ohm per half, and NF, gain and S11 read too good at that corner.
      - high
      - The model and the equation core scale a spiral's DC resistance by topmetal_rsh_factor and by 1 + TC1 (T - 27 C), and its skin-effect part by the square root of that factor. Every bench reads topmetal_rsh_factor. The Q targets are set at ss_hot, because Q = 10 at tt lets the gain at ss_hot fall to about 16.9 dB against its 17.5 dB target. The crossing runs move topmetal_rsh_factor to the opposite extreme along with res and cap.
-     - Not built yet. The test that holds a spiral's series resistance at ss_hot and ff_cold to 1.34 and 0.67 times its tt value within 2 %, in the model run through ngspice and in the equation core, comes with the inductor2 model and the equation core (``yucsize:review:DR12``).
+     - In part. ``tests/test_inductor.py`` runs ``models/inductor2.spice`` in ngspice at ss_hot and ff_cold against tt. The DC resistance moves by 1.3424 and 0.6709 for every geometry, and the resistance at 4 GHz by 1.284 and 0.718 (w 8, s 2.1, d 100 um, two turns) and by 1.277 and 0.724 (Lp of the committed record), each between its factor and the factor's square root. The series impedance of ``yucsize.inductor``, which the sizing uses to solve the spirals' geometry, gives the same within 0.1 %. The closed forms of the match, gain and noise still take each spiral at Q 15 with its whole resistance scaled, and the benches that read topmetal_rsh_factor are not built (``yucsize:review:DR12``).
    * - DR13
      - The start-up run supplies its own settled value
      - The plan took the settled gain from the end of the start-up run itself. A block that settles with a 120 ns time constant is ready at 266 ns and misses. A run that stops 200 ns after EN has reached only 81 % of the final gain, takes that as settled and puts the 1 dB point at 154 ns, which passes. No slow block can read above the limit this way.
@@ -115,7 +115,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - The pi model holds each spiral's oxide capacitance, and klayout-pex also extracts capacitance on every cell that holds inductors. Tens of femtofarads per spiral then appear twice on RFIN, the gate path and the outputs. By the plan's own figures, 30 fF on the gate and 60 fF on RFIN move S11 by 1.2 dB, so closure would tune Cp, Cex and the load around capacitance that is not there, and the block as made would be tuned too high.
      - medium
      - Each spiral's capacitance is counted once, in the extraction, as set out under DR16. Before extraction the estimate adds only pad and routing capacitance, because the pi model already holds the spirals' own.
-     - Not built yet. The lone-spiral test of DR16 covers it and comes with the spiral extraction of ``lna_input`` (``yucsize:review:DR14``).
+     - ``python -m yucsize.extract`` extracts each spiral's metal and writes the spiral as ``inductor2`` with ``oxide=0``, its series branch and crossing capacitance alone, so the oxide capacitance appears once, from the extraction. The lone-spiral test of DR16 holds the result against the pi model alone.
    * - DR15
      - Rebuilt views either never fail or break the sizing faults
      - With the views step writing both the committed views and copies under ``build/``, the ``make`` that CI runs before ``signoff run`` overwrites the committed copies. ``[[rebuilt]]`` then compares two outputs of the same run and always passes, so a stale committed netlist can land. Writing only ``build/`` while LVS reads the committed ``cells/`` gets the M1 width cut fault's extraction refused, and spec:gain errors instead of failing. A views step that writes the record overwrites a patched Ls or W before any simulation, and a ``make`` rule from the tables to the record can do the same in a fault copy with other file times.
@@ -127,7 +127,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - Sign-off accepts the project's extraction only when its capacitors add up to at least half of Magic's total, and Magic counts each spiral's TopMetal2 as wiring. Lp and Lg are each about 1,500 um of 8 um TopMetal2 (about 70 fF) against 20 to 40 fF of routing in ``lna_input``. An extraction that leaves the spirals as devices holds 15 to 25 % of Magic's figure there and about 33 % in ``uwb_lna`` with eight spirals, so it is refused and every row fails. Dropping the model's oxide capacitance also cuts off the substrate branch that hangs from it. At LL's drain end (80 fF of oxide, 10 fF and 1 kohm of substrate) that branch is 0.66 mS at 4 GHz, about 1.5 kohm across a load near 200 ohm, and about 0.6 dB of gain and its noise drop out of every extracted run.
      - high
      - The extraction holds each spiral's metal capacitance, split between its two terminals and tied to the spiral's own substrate node. The model instance carries no oxide capacitance and keeps Rsub in parallel with Csub from that node to VSS.
-     - Not built yet. The lone-spiral test, which holds the terminal capacitance within 15 % and Q at 3.1, 4 and 5 GHz within 10 % of the pi model alone, and a ``signoff run`` that must accept the extraction of ``lna_input`` come with the spiral extraction of ``lna_input`` (``yucsize:review:DR16``).
+     - ``tests/test_extract.py`` draws a lone inductor2 (w 8, s 2.1, d 100 um, two turns) with a substrate tap, extracts it with ``python -m yucsize.extract`` and runs it in ngspice beside the pi model alone. The terminal capacitance is 69.08 against 68.70 fF at 10 MHz, and Q with one end grounded is 7.506, 9.027 and 10.668 against 7.511, 9.037 and 10.688 at 3.1, 4 and 5 GHz. The substrate branch stays in every extracted run as plain Rsub and Csub. In the ``signoff run`` of this release the ``pex`` check accepts the extraction of ``lna_input``, 556.3 fF against the 123 fF that Magic finds.
    * - DR17
      - The halves cannot be mirror images across the common-centroid pair
      - For a mirror about the centre line to map half P onto half N, M1P needs units on both sides of the line, so its gate route crosses the line and M1N's gate route, its image, passes the same point on the same layer. Exact images short the two gates, and the drains and sources alike. A one-row ABBA pattern maps A onto A, so the halves are not images of each other at all.
@@ -176,5 +176,69 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - medium
      - S11 and NF at ss_hot are treated as binding together, and both are tracked through closure after extraction. The yucsize architecture gives the NF cost of each dB of S11 margin in its section Budgets.
      - Not built yet. It waits for the datasheet's table of predicted and extracted S11 and NF at every corner (``yucsize:review:DR24``).
+
+Findings raised after the equation core
+---------------------------------------
+
+These findings were raised against the plan after the equation core was built, and the plan holds the fix for each. DR27 and DR30 are covered in this release. The others stand in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 8 24 24
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - The closed forms leave out the junction capacitances
+     - The record of d1c72a1 predicts a least gain of 18.35, 17.51 and 19.00 dB at tt, ss_hot and ff_cold, and the same half in ngspice gives 16.22, 15.12 and 17.21 dB, at 4.9 to 5 GHz. The kit's model puts about 36 fF of junction on the output, 81 fF on M1's drain and 50 fF on its source, and the tables hold none of it.
+     - high
+     - The tables store cjd and cjs at their bias, M2 is looked up at its own source-bulk voltage, and the closed forms, the noise model and the start-up model include the junctions. A half check holds the prediction within 1 dB of S11, 0.7 dB of gain and 0.3 dB of NF at every corner.
+     - Not built yet (``yucsize:review:DR25``).
+   * - DR26
+     - The diode replica does not hold M1's current at ss_hot
+     - Mb runs at VDS = VGS while M1's drain sits lower, so the half draws 2.35 mA at ss_hot against 2.64 mA at tt, and gm falls from 30.8 to 27.1 mS where NF binds.
+     - high
+     - The replica holds M1's current within 3 % of tt at every corner for a fixed DAC current, and the sizing treats it as part of the design.
+     - Not built yet (``yucsize:review:DR26``).
+   * - DR27
+     - The kit's inductor estimates are defaults, not estimates
+     - The PCell sets lEstim and rEstim as fixed defaults (33.303 pH and 577.7 mohm), true of its default geometry alone, so a comparison at other geometries would fail a correct model or pass one tuned to the defaults.
+     - medium
+     - lEstim and rEstim are compared at the default geometry only. Other geometries are held to a second, separately coded inductance formula within 10 % and to a hand calculation of the DC resistance from the drawn path within 5 %.
+     - ``tests/test_inductor.py``. At the default geometry (w 2, s 2.1, d 15.48 um, one turn) the model's DC resistance is 648 mohm against rEstim's 577.7 mohm, within 25 %. Its inductance is 50.7 pH against lEstim's 33.3 pH. The winding alone gives 35.1 pH, and the model adds 15.5 pH for the lead pair that the PCell draws between its pins, so that case stays as a listed miss (``yucsize:miss:inductor_lestim``). The current-sheet expression with the leads as a two-bar line agrees with the model within 1.4 % for Lp, Lg, Ls and LL of the committed record and for two more geometries of two and four turns, and is 11.5 % off for one thin turn, a listed miss (``yucsize:miss:one_turn_current_sheet``), where the single-loop expression agrees within 3.8 %. The DC resistance agrees with the GDS of the kit's PCell read back within 0.05 % for one turn, two turns and Lp.
+   * - DR28
+     - The sizing sees a spiral as L and R only
+     - The benches simulate every spiral with the pi model, whose oxide capacitance and substrate branch sit on each terminal, while the sizing took only the resistance. At LL's output end this costs about 2 dB of gain at 4 GHz that the prediction would not see.
+     - high
+     - The closed forms, the noise model, the start-up model and the half check take every spiral's whole model at its solved geometry and at each corner.
+     - Not built yet. The model and the solved geometries exist (``yucsize/inductor.py``, ``network.spirals`` of the record), and the equation core does not use them yet (``yucsize:review:DR28``).
+   * - DR29
+     - Wiring estimates read from steps that run later
+     - The estimates on RFIN, the gate net and the output were to come from extractions that run after the sizing, and are never committed, so a fresh clone has nothing to read and the record would depend on itself.
+     - medium
+     - The estimates are a committed input that names the run each figure came from, with the spirals' own capacitance taken out, refreshed by a command outside ``make``.
+     - Not built yet (``yucsize:review:DR29``).
+   * - DR30
+     - The inductor's DC resistance test leaves out TopMetal1
+     - For two turns or more, inductor2 runs its leads and crossings on TopMetal1 through TopVia2 arrays, so a TopMetal2-only figure is at least 22 % low and overstates Q at ss_hot.
+     - medium
+     - The model and the hand calculation count every layer of the series path, vias included.
+     - ``tests/test_inductor.py`` draws the kit's PCell, reads back each metal's area and the TopVia2 cuts, and holds the model's DC resistance to the sum within 5 %. For w 8, s 2.1, d 100 um and two turns the GDS gives 1.0586 ohm of TopMetal2, 0.3005 ohm of TopMetal1 and 0.2750 ohm of TopVia2 (64 cuts in 4 arrays), 1.6341 ohm in all, against the model's 1.6338 ohm. TopMetal2 alone is 35 % low and is refused by the same test.
+   * - DR31
+     - A replica that follows M1's drain is no longer a diode
+     - A replica whose drain is held at M1's drain voltage cannot be diode-connected, so VB becomes the output of a loop, while the start-up model still charges VB through a diode.
+     - medium
+     - The sizing chooses the replica circuit, counts its current in the 0.3 mA allotment and models it in the start-up model, held by a transient within 10 %.
+     - Not built yet (``yucsize:review:DR31``).
+   * - DR32
+     - The half check of the first record would fail for the wrong reason
+     - A half check against the predictions stored in the record of d1c72a1 fails on gain whether or not the junctions are added, since those predictions came from the old closed forms.
+     - medium
+     - The half check recomputes the prediction from the record's sizes with the current equation core, and on that record its gain part passes with the junctions and fails without them.
+     - Not built yet (``yucsize:review:DR32``).
 
 The two figures of DR13 follow from the envelope 1 - exp(-t / 120 ns): it reaches 10^(-1/20) of final at 120 ln(1 / 0.109) = 266 ns, and 10^(-1/20) of its value at 200 ns at 154 ns.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import gmid, ngspice, passives, spec
+from . import gmid, inductor, ngspice, passives, spec
 from . import record as sizing
 from .errors import InputError
 
@@ -14,6 +14,8 @@ GM_ID = 12.0
 UNITS = 4
 DUMMY_FINGERS = 2
 DUMMY_COUNT = 2
+SPIRAL_OUTER_MAX_UM = 300.0
+Q_FREQUENCIES_HZ = (3.1e9, 4.0e9, 5.0e9)
 REPLICA_FINGERS = 4
 BUILD = spec.ROOT / "build" / "size"
 OUT = spec.ROOT / "build" / "views" / "sizing.yaml"
@@ -50,7 +52,14 @@ REASONS = {
         "the MIM capacitors at Q 50 at 4 GHz, with 60 fF of pad on RFIN and 40 fF on the gate net. Rg gives each "
         "gate a 7.5 ns time constant, and Cbyp is the largest value tried whose start-up at ss_hot leaves 25 ns "
         "of the 100 ns target to the DAC gate line and the PMOS mirror."
-    )
+    ),
+    "spirals": (
+        "Each spiral is the inductor2 geometry of greatest Q at 4 GHz at ss_hot whose model inductance is the "
+        "element's value, from the project's pi model (yucsize/inductor.py), over 1 to 8 turns, widths of 4 to "
+        "30 um and spaces of 2.1, 3 and 4 um. The outer size is held to outer_um_max, 300 um, so that the eight "
+        "spirals of the block fit about 1.2 mm2 with their keep-out. q gives the model's Q at 3.1, 4 and 5 GHz "
+        "with one end grounded, at tt and ss_hot."
+    ),
 }
 
 
@@ -154,7 +163,28 @@ def size_network(data, folder):
     constants = model.time_constants(sizer.nf_corner, values["cbyp_f"])
     bands = sizer.bands(values)
     bands["cbyp_f"] = passives.cbyp_band(model, sizer.nf_corner, values["cbyp_f"])
-    return passives.section(values, bands, figures, ready, constants)
+    network = passives.section(values, bands, figures, ready, constants)
+    network["spirals"] = size_spirals(values, sizer.corners)
+    return network
+
+
+def size_spirals(values, corners):
+    """Solve each spiral's inductor2 geometry for its element value, and record its Q at tt and ss_hot."""
+    spirals = {"outer_um_max": SPIRAL_OUTER_MAX_UM}
+    by_name = {item.name: item.corner for item in corners}
+    print(f"solving the spirals' geometry within {SPIRAL_OUTER_MAX_UM:g} um", flush=True)
+    for name, key in inductor.SPIRALS.items():
+        best, evaluated = inductor.solve(values[key], SPIRAL_OUTER_MAX_UM, by_name["ss_hot"])
+        spiral = inductor.model(best.geometry)
+        geometry = best.geometry
+        q = {corner: [significant(float(spiral.q(frequency, inductor.corner_factor(by_name[corner]))))
+                      for frequency in Q_FREQUENCIES_HZ] for corner in ("tt", "ss_hot")}
+        spirals[name] = {"w_um": geometry.w_um, "s_um": geometry.s_um, "d_um": geometry.d_um, "turns": geometry.turns,
+                         "outer_um": significant(geometry.outer_um, 4), "l_h": significant(spiral.l_h), "q": q}
+        print(f"  {name}: {values[key] * 1e9:.3g} nH as w {geometry.w_um:g} s {geometry.s_um:g} d {geometry.d_um:g} um, "
+              f"{geometry.turns} turns, outer {geometry.outer_um:.1f} um; Q at 4 GHz {q['tt'][1]:g} at tt and "
+              f"{q['ss_hot'][1]:g} at ss_hot; {evaluated} geometries evaluated", flush=True)
+    return spirals
 
 
 def main(argv=None):

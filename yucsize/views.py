@@ -12,12 +12,14 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from . import kit
 from . import record as sizing
 from .errors import InputError
+from .layout.lna_input import mim_sides, read_network
 from .spec import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILT = ROOT / "build" / "views"
 
 PORTS = ["GP", "GN", "SP", "SN", "OUTP", "OUTN", "VCAS", "VSS"]
+INPUT_PORTS = ["RFIN", "G", "VSS"]
 
 
 def size(entry):
@@ -32,6 +34,21 @@ def render_lna_core(record):
     return environment.get_template("lna_core.sch.j2").render(
         m1=size(devices["M1"]), m2=size(devices["M2"]), dummies=dummies,
         ports=[{"name": name, "y": -400 + 40 * index} for index, name in enumerate(PORTS)])
+
+
+def spiral(entry):
+    """Instance parameters of one inductor2, in the PCell's terms."""
+    return {"w": f"{entry['w_um']:.10g}u", "s": f"{entry['s_um']:.10g}u", "d": f"{entry['d_um']:.10g}u", "nr_r": str(entry["turns"])}
+
+
+def render_lna_input(record, path=sizing.RECORD):
+    values, geometry = read_network(record, path)
+    sides = mim_sides(values, path)
+    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined, keep_trailing_newline=True)
+    capacitors = {name: {"w": f"{side:.10g}u", "l": f"{side:.10g}u"} for name, side in sides.items()}
+    return environment.get_template("lna_input.sch.j2").render(
+        lp=spiral(geometry["lp"]), lg=spiral(geometry["lg"]), cp=capacitors["cp"], cc=capacitors["cc"],
+        ports=[{"name": name, "y": -400 + 40 * index} for index, name in enumerate(INPUT_PORTS)])
 
 
 def write_atomic(path, text):
@@ -79,6 +96,10 @@ def main(argv=None):
         schematic = write_atomic(out / "lna_core.sch", render_lna_core(record))
         print(f"wrote {schematic}", flush=True)
         spice = netlist(schematic, out / "lna_core.spice")
+        print(f"netlisted {spice}", flush=True)
+        schematic = write_atomic(out / "lna_input.sch", render_lna_input(record, args.record))
+        print(f"wrote {schematic}", flush=True)
+        spice = netlist(schematic, out / "lna_input.spice")
         print(f"netlisted {spice}", flush=True)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)

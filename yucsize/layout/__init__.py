@@ -1,12 +1,13 @@
 """Layout generator."""
 
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import inductor, kit, mim
 from ..errors import InputError
 
 LAYERS = {
@@ -21,8 +22,15 @@ LAYERS = {
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25), "TopMetal1": (126, 25),
+          "TopMetal2": (134, 25)}
 
 # Cut sizes, spacings and metal enclosures in nm
 CUTS = {
@@ -30,15 +38,33 @@ CUTS = {
     "Via1": (190, 220, 50),
     "Via2": (190, 220, 50),
     "Via3": (190, 220, 50),
+    "Via4": (190, 220, 50),
+    "TopVia1": (420, 420, 420),
+    "TopVia2": (900, 1060, 500),
 }
 
 # Wider via spacing for arrays of more than 3 rows and more than 3 columns (V1.b1, Vn.b1)
-ARRAY_SPACE = {"Via1": 290, "Via2": 290, "Via3": 290}
+ARRAY_SPACE = {"Via1": 290, "Via2": 290, "Via3": 290, "Via4": 290}
 GRID = 5
 
 
 def snap(value):
     return int(round(value / GRID)) * GRID
+
+
+def micron(value_um):
+    """A PCell length parameter, such as '10u'."""
+    return f"{value_um:.10g}u"
+
+
+def number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def on_grid(value_um, step_um):
+    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
 
 
 @dataclass
@@ -115,6 +141,38 @@ class Drawing:
             cell = self.layout.create_cell("nmos", "SG13_dev", {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "ng": str(fingers)})
             if cell is None:
                 raise InputError("SG13_dev", "nmos PCell could not be made")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def inductor2(self, w_um, s_um, d_um, turns):
+        """The kit's inductor2 PCell variant, refused where the PCell would change the geometry it is given."""
+        inductor.check(inductor.Geometry(w_um, s_um, d_um, turns), "inductor2")
+        key = ("inductor2", round(w_um, 3), round(s_um, 3), round(d_um, 3), turns)
+        if key not in self.pcells:
+            # Give nr_r as a whole number, since the PCell compares it with numbers and draws nothing for '3'
+            parameters = {"w": micron(w_um), "s": micron(s_um), "d": micron(d_um), "nr_r": turns}
+            cell = self.layout.create_cell("inductor2", "SG13_dev", parameters)
+            if cell is None or cell.bbox().empty():
+                raise InputError("SG13_dev", f"inductor2 PCell drew nothing for {parameters}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def cmim(self, w_um, l_um):
+        """The kit's cmim PCell variant, refused off the grid or outside the cmim's range."""
+        bounds = mim.limits()
+        for name, value in (("w", w_um), ("l", l_um)):
+            number(value, f"cmim {name}")
+            if not on_grid(value, GRID / 1000):
+                raise ValueError(f"cmim {name} of {value} um is off the kit's {GRID} nm grid")
+            if value < bounds["least_side_um"] - 1e-9:
+                raise ValueError(f"cmim {name} of {value} um is under the least side of {bounds['least_side_um']} um")
+        if w_um * l_um > bounds["greatest_area_um2"] + 1e-9:
+            raise ValueError(f"cmim of {w_um} by {l_um} um is over the greatest area of {bounds['greatest_area_um2']} um2")
+        key = ("cmim", round(w_um, 3), round(l_um, 3))
+        if key not in self.pcells:
+            cell = self.layout.create_cell("cmim", "SG13_dev", {"w": micron(w_um), "l": micron(l_um)})
+            if cell is None or cell.bbox().empty():
+                raise InputError("SG13_dev", f"cmim PCell drew nothing for {w_um} by {l_um} um")
             self.pcells[key] = cell
         return self.pcells[key]
 

@@ -2,7 +2,7 @@
 
 yucsize sizes duty-cycled UWB receive front ends on IHP SG13G2 1.2 V CMOS. It reads the block's YAML specification and corner list, sweeps its own gm/ID tables in ngspice, writes a sizing record, and from that record draws every view that sign-off needs: an xschem schematic and its SPICE netlist, and a layout drawn with klayout.db around the kit's PCells. The block it is proven on is `uwb_lna`, a differential cascode LNA with inductive source degeneration and a 5-bit bias DAC.
 
-This release builds the first cell, `lna_core`, through layout and sign-off, the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives and the invariant check of a sizing record. Everything else of the specification is listed in `signoff/pending`.
+This release builds two cells through layout and sign-off: `lna_core`, the input and cascode pairs, and `lna_input`, one half's input network with the first spirals. It also holds the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives, the invariant check of a sizing record, the project's own model of the kit's inductor2 spiral and the klayout-pex extraction of cells that hold spirals. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -21,7 +21,7 @@ xschem exits without a netlist when your HOME has no `.xschem` folder, so the vi
 
 ### Python packages
 
-The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, all from PyPI. The plan also names Optuna, scikit-rf and klayout-pex. They are not installed yet, because no part of this release imports them, and they come with the parts that do.
+The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, all from PyPI. It also installs klayout-pex 0.11.1 from PyPI, whose `kpex` command `yucsize.extract` runs, because sign-off simulates a cell that holds spirals only from the project's own extraction. The plan also names Optuna and scikit-rf. They are not installed yet, because no part of this release imports them, and they come with the parts that do.
 
 ## The flow
 
@@ -29,11 +29,11 @@ The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, a
 |---|---|---|
 | sweep | `make sweep` | `build/gmid/<device>_<corner>.npz`, the tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, and `build/gmid/index.json` |
 | size | `make size` | `build/views/sizing.yaml`, the sizing record just computed |
-| views | `make views` | `build/views/lna_core.sch` and its netlist `build/views/lna_core.spice`, from the committed record |
-| layout | `make layout` | `build/gds/lna_core.gds`, from the committed record |
+| views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch` and their netlists `build/views/lna_core.spice` and `build/views/lna_input.spice`, from the committed record, and the spiral model `build/views/inductor2.spice` |
+| layout | `make layout` | `build/gds/lna_core.gds` and `build/gds/lna_input.gds`, from the committed record |
 | check-record | `make check-record` | nothing; refuses a committed record that breaks an invariant |
-| extract | `make extract` | nothing yet, since no cell holds inductors |
-| commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, schematic `design/uwb_lna/lna_core.sch` and netlist `cells/lna_core.spice` |
+| extract | `make extract` | `build/extracted/lna_input.spice`, the klayout-pex extraction of the cell that holds spirals |
+| commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, the schematics `design/uwb_lna/lna_core.sch` and `design/uwb_lna/lna_input.sch`, their netlists in `cells/` and the model `models/inductor2.spice` |
 
 ### Device tables
 
@@ -52,7 +52,7 @@ Each table stores the PSP model's operating-point outputs ids, gm, gds, vdss, cg
 
 In `tests/test_gmid.py`, the table's Cgg, Cgd and gm of an 88-finger device at an off-grid VGS agree with an AC Y-parameter run at 100 MHz within 0.1 % for both devices at every corner (for example sg13_lv_nmos at tt, 259.84 fF and 91.64 fF). The saturation current of a 10 x 0.13 um device at |VGS| = |VDS| = 1.2 V and 27 C lies inside the range of the kit's process specification (Sections 2.1 and 2.2) at mos_tt, mos_ss and mos_ff for sg13_lv_nmos (479, 382 and 581 uA/um against 380 to 600). For sg13_lv_pmos it does at mos_tt and mos_ff (203 and 261 uA/um against 170 to 270), and misses at mos_ss with 161 uA/um. That case stays in the tests as a listed miss, because the corner library is the kit's.
 
-The sizing record, the schematic and its netlist are generated and committed. `make size` writes the record under `build/views/` only, and `make views` and `make layout` read the committed record in `design/uwb_lna/`, never the tables, so a record patched by a sizing fault survives `make views layout extract` whatever the file times. Edit `yucsize/size.py` or the templates, never a committed view, then run `make commit-views` before you commit. Sign-off's `rebuilt` check compares each committed view with the one just built, and fails where you changed a generator without refreshing the committed copy. The sign-off configuration names the built netlist as the schematic of `lna_core`, so LVS always judges the layout against what the record gives.
+The sizing record, the schematics, their netlists and the spiral model are generated and committed. `make size` writes the record under `build/views/` only, and `make views` and `make layout` read the committed record in `design/uwb_lna/`, never the tables, so a record patched by a sizing fault survives `make views layout extract` whatever the file times. Edit `yucsize/size.py` or the templates, never a committed view, then run `make commit-views` before you commit. Sign-off's `rebuilt` check compares each committed view with the one just built, and fails where you changed a generator without refreshing the committed copy. The sign-off configuration names the built netlist as the schematic of `lna_core`, so LVS always judges the layout against what the record gives.
 
 ## The first sizing
 
@@ -163,6 +163,49 @@ checks a sizing record against the invariants below, prints each with its figure
 
 `tests/test_invariants.py` holds omega_T Ls at 1.051 and 0.949 Rs as refused and at 1.049 and 0.951 Rs as accepted, a record with Ls up 8 % and Cp tripled as refused for both reasons with both figures, and a missing, empty, garbled or incomplete record as unreadable with its file named.
 
+## Spiral model
+
+Every spiral is the kit's inductor2 PCell, and `yucsize/inductor.py` gives its lumped pi model from the PCell's geometry: the width w, the space s, the inner distance d and the turn count nr_r. The kit has no ngspice model for inductor2, so the model is the project's own.
+
+| Element | From |
+|---|---|
+| DC resistance | the drawn path of the PCell: the TopMetal2 turns, and for two turns or more the TopMetal1 leads and crossing bridges and the 2 nr_r TopVia2 arrays, at the sheet and via resistances of the kit's typical ITF stack (11 and 18 mohm/sq, 1.1 ohm per cut) |
+| skin resistance | a parallel R-L section per metal, fitted at 3.1 and 5 GHz to a strip whose current flows within one skin depth of both broad faces |
+| L | the modified Wheeler expression for an octagonal spiral, plus the partial inductances of the lead pair, held at that value at 4 GHz |
+| Cs | the TopMetal1 to TopMetal2 overlap of the crossings and the leads, from LA to LB |
+| Cox | the winding and the leads to the substrate, area and fringe (Sakurai and Tamaru) over the ITF oxide stack, half on each terminal, onto one substrate node |
+| Rsub, Csub | the spreading resistance and capacitance of a disc of the winding's outer area on the 50 ohm cm substrate (process specification, Section 2.13), from the substrate node to SUB |
+
+The DC part of the series resistance scales with topmetal_rsh_factor x (1 + 3800 ppm/K (T - 27 C)), the TopMetal2 temperature coefficient of the kit's process specification (Section 2.13), and the skin part with its square root. At ss_hot the DC resistance is 1.342 times its tt value and at ff_cold 0.671 times.
+
+`models/inductor2.spice` is written by `python -m yucsize.inductor` from the same formulas, through a namespace that turns each quantity into an ngspice `.param` line, so the file and the Python model cannot drift apart. `make views` writes it to `build/views/inductor2.spice`, `make commit-views` copies it to `models/`, and sign-off's `rebuilt` check compares the two. The subcircuit `inductor2` has the ports LA, LB and SUB and the parameters w, s, d (in metres) and nr_r, as the kit's inductor2 symbol passes them, and reads the global parameter topmetal_rsh_factor and the temperature of the run. A schematic's instance passes those four and gets the whole pi model. The extracted netlist adds `oxide=0`, which leaves the series branch and Cs alone, because the extraction carries each spiral's own capacitance from its metal. Sign-off compares a spiral by its device name and w, s, d and nr_r, and it counts `inductor` (the name that the kit's LVS deck and klayout-pex give the device) and `inductor2` as different devices in an extracted netlist, so the extraction keeps the schematic's name.
+
+### Solving a geometry
+
+`inductor.solve(L, outer_max, corner)` returns the geometry of greatest Q at 4 GHz at the corner whose model inductance is L. It tries 1 to 8 turns, widths of 4 to 30 um and spaces of 2.1, 3 and 4 um, and finds d by bisection, put on the PCell's 10 nm grid. A geometry is refused outside the PCell's legal range: w from 2 um (the PCell's minimum) to 30 um (the widest metal without slits, layout rules Slt.c, because the leads leave the IND marker), s from 2.1 um, 1 to 8 turns, and d not below the PCell's own minimum for w, s and nr_r, which the PCell would otherwise raise without a word. Q is Im(Z) / Re(Z) into one end with the other end on SUB.
+
+`make size` solves Lp, Lg, Ls and LL of the record at ss_hot within the outer size that the record states, 300 um, so that the block's eight spirals fit about 1.2 mm2 with their keep-out. The record keeps each geometry under `network.spirals`. The committed record gives:
+
+| Spiral | L (nH) | w, s, d (um), turns | Outer (um) | Octagon area (um2) | Q at tt, 3.1 / 4 / 5 GHz | Q at ss_hot, 3.1 / 4 / 5 GHz |
+|---|---|---|---|---|---|---|
+| Lp | 2.34 | 12, 2.1, 247.67, 2 | 299.9 | 74,500 | 13.2 / 14.5 / 15.3 | 10.5 / 11.8 / 12.6 |
+| Lg | 2.31 | 12, 2.1, 244.83, 2 | 297.1 | 73,100 | 13.2 / 14.5 / 15.4 | 10.5 / 11.8 / 12.6 |
+| Ls | 0.834 | 10, 2.1, 96.63, 2 | 140.8 | 16,400 | 8.79 / 10.6 / 12.5 | 6.86 / 8.29 / 9.83 |
+| LL | 5.69 | 10, 2.1, 171.65, 4 | 264.3 | 57,900 | 12.1 / 11.3 / 9.18 | 10.0 / 9.52 / 7.97 |
+
+The record's sizing of the network still takes every spiral at a Q of 15 at 4 GHz at tt. No spiral reaches that inside 300 um, so each stands in `signoff/pending` with its best figure. Ls is small, because one turn of 0.834 nH needs more than 300 um, and LL is held down by its own capacitance (about 200 fF of Cox), which brings its self-resonance down to 7.8 GHz in the model. The octagon area is that of the outer octagon. The kit's keep-out, the IND marker, reaches 30 um beyond it on every side.
+
+### Checks of the model
+
+| Check | Test | Result in this release |
+|---|---|---|
+| L against the current-sheet expression for octagonal spirals (Mohan, Hershenson, Boyd and Lee, Simple Accurate Expressions for Planar Spiral Inductances) with the lead pair as a two-bar line, within 10 % | `tests/test_inductor.py` | -1.4, -1.3, +0.2 and +0.2 % for Lp, Lg, Ls and LL, +0.2 % (w 8, d 100, 2 turns) and +0.4 % (w 10, d 200, 4 turns); one thin turn (w 6, d 180) is 11.5 % low and stays as a listed miss, while the single-loop expression agrees with it within 3.8 % |
+| the PCell's lEstim and rEstim at its default geometry (w 2, s 2.1, d 15.48, one turn), within 10 % and 25 % | `tests/test_inductor.py` | R 648 against 577.7 mohm; L 50.7 pH against 33.3 pH, a listed miss, because the model counts the lead pair (15.5 pH) that the PCell draws between its pins, and lEstim agrees with the winding alone (35.1 pH) |
+| DC resistance against the GDS of the kit's PCell read back (each metal's area over w squared times its sheet resistance, and the TopVia2 arrays), within 5 % | `tests/test_inductor.py` | 0.5744 against 0.5746 ohm (w 8, d 100, one turn), 1.6338 against 1.6341 ohm (two turns), 2.0171 against 2.0176 ohm (Lp); TopMetal2 alone gives 1.0586 ohm for the two-turn spiral, 35 % low, and is refused |
+| the model in ngspice at ss_hot and ff_cold against tt (DR12) | `tests/test_inductor.py` | DC resistance 1.3424 and 0.6709 times tt; at 4 GHz 1.284 and 0.718 times (two turns, w 8, d 100), between each factor and its square root, and the Python model gives the same |
+| the model file against the Python model, in ngspice at ss_hot | `tests/test_inductor.py` | Z into LA agrees within 1e-3 at 3.1 to 4.05 GHz for one turn and for three turns |
+| the solver | `tests/test_inductor.py` | 0.834 and 2.34 nH solved and re-evaluated within 2 %; the better of two candidates wins in either order; the record's geometries are the solver's; a geometry just past each legal limit, a d just below the PCell's minimum, and a missing or garbled geometry are refused |
+
 ## lna_core
 
 `lna_core` holds the input pair M1 and the cascode pair M2 of both halves. The M1 row is placed as dummy, A B B A A B B A, dummy, so both devices share one centroid. Gates join on Metal2 buses above the row, sources on Metal2 buses below it, and drains on Metal3 tracks over the devices, each strapped by Metal4 of the same width. Each drain track rises at the row's end, on Metal3 and Metal4 tied by Via3, to its cascode source bus. Each cascode's drain track fills the row's height and leaves at its centre on Metal3. A P+ substrate-tap ring tied to VSS encloses the M1 row, and a second hole of the same ring encloses the cascodes. Every dummy terminal is tied to the ring.
@@ -200,6 +243,49 @@ The kit's DRC and LVS pass an open ring, so the project checks the ring itself:
 
 This runs `python -m yucsize.guard_ring build/gds/lna_core.gds`. The script finds the nmos gate fingers in the flattened GDS, groups them, and for each group looks for a closed ring of Activ under pSD that encloses it. For an open ring it measures the gap as the smallest closing that shuts the ring, on half the kit's 5 nm grid. It then follows Cont and the metals to check that the ring carries the VSS label. It prints what it checked and the largest gap, and exits with 0 on a pass, 1 on a failure and 2 on a missing or unreadable GDS. A missing ring prints `no guard ring`.
 
+## lna_input
+
+`lna_input` holds one half's input network: Lp and Cp from RFIN to VSS, Cc from RFIN to the inner node X, and Lg from X to G, with the element values of the committed record and the spirals' solved geometry. Lp sits at the top with its leads down, and Lg below it turned over, with its leads up. Between the two IND markers a band about 78 um high holds the wiring: the RFIN, VSS and X bars on TopMetal1, each as wide as its spiral's leads, and Cp and Cc hung off the RFIN bar. Each cmim is square, its side found by `yucsize.mim` from the kit's cmim model (area and edge terms), so the schematic and the layout draw the same size. A P+ tap strip under the VSS bar, stacked up to TopMetal1, ties the substrate to VSS, so the kit's LVS deck finds each inductor's third terminal, the substrate under its marker, on VSS. Nothing but a spiral's own shapes lies inside its IND marker.
+
+| Port | Layer | Net |
+|---|---|---|
+| RFIN | TopMetal1 | the RF input, Lp, Cp and Cc |
+| G | TopMetal1 | Lg's far end, to M1's gate |
+| VSS | TopMetal1 | Lp, Cp, the substrate tap and each spiral's substrate terminal |
+
+The schematic uses the kit's `inductor.sym` with `device=inductor2`, with an instance format that leaves out `m=`, and the kit's `cap_cmim.sym`. In the `signoff run signoff/uwb_lna.toml` of this release, `lna_input` is clean in DRC and LVS (4 devices, 3 ports, extracted by the kit's KLayout deck for its inductor2), with an area of 287,440 um2 (359.91 by 798.65 um), and sign-off accepts the project's extraction with 556.3 fF of capacitance, against 123 fF that Magic finds when it takes the spirals as wires.
+
+### Extraction
+
+Sign-off simulates a cell that holds spirals only from the netlist that its `extracted` key names, so `make extract` writes `build/extracted/lna_input.spice` from the layout:
+
+    python -m yucsize.extract --gds build/gds/lna_input.gds --cell lna_input --ports "RFIN G VSS" --out build/extracted/lna_input.spice
+
+The kit's LVS deck takes all metal under the IND marker as part of the inductor, so a plain klayout-pex run leaves each spiral's own capacitance out, and sign-off would refuse it as holding under half of Magic's capacitance. The step therefore extracts a flat copy of the cell (`build/extract/lna_input/lna_input_cut.gds`) without any IND layer, in which each spiral's body is cut from its leads where they enter the marker, and the body and each lead carry labels of their own. klayout-pex 2.5D (mode CC, MIM capacitors as black boxes) runs on one thread in `build/extract/lna_input/`.
+
+Each spiral's capacitance is then counted once, in the extraction:
+
+| Capacitance of a spiral's body | Written as |
+|---|---|
+| to the substrate | half from each end of the spiral to its own substrate node, which reaches VSS through Rsub and Csub of the pi model at tt and 27 C |
+| to another net | half from each end to that net |
+| to another spiral's body | a quarter between each pair of their ends |
+| a share whose two ends are one net | left out |
+
+The spiral itself is `inductor2` with `oxide=0`. The body is not cut at its midpoint, because adjacent turns of a symmetric spiral belong to opposite halves, and a midpoint cut turns the whole turn-to-turn coupling into a capacitor across the terminals. A first version did so and put about 96 fF across each of Lp and Lg. The geometry is read from the PCell's label inside the marker (width, space, diameter, turns) and checked against the pins' width, and each end is the net that the lead beyond the pin belongs to. klayout-pex's netlist names the substrate after the net that holds it, which is VSS where the taps are plain P+ diffusion, so the substrate is told apart by klayout-pex's capacitance table, which keeps it as VSUBS.
+
+The step prints each spiral's geometry, the klayout-pex command and the capacitance of each body. It writes no netlist and exits with 2, naming the file, for a missing or unreadable GDS, a cell without spirals, a spiral without its label or not turned by a multiple of 90 degrees, a klayout-pex failure, a missing, garbled or cut-short netlist or table, and a net that it cannot place.
+
+| Check | Test | Result in this release |
+|---|---|---|
+| a lone spiral (w 8, s 2.1, d 100 um, 2 turns) extracted by the project's flow against the pi model alone, terminal capacitance within 15 % (DR16) | `tests/test_extract.py` | 69.08 against 68.70 fF at 10 MHz |
+| the same spiral's Q with one end grounded, within 10 % at 3.1, 4 and 5 GHz (DR16) | `tests/test_extract.py` | 7.506, 9.027 and 10.668 against 7.511, 9.037 and 10.688 |
+| lna_input's spirals to the substrate against the model's Cox, within a factor of 1.5 | `tests/test_extract.py` | Lp 166.8 against 173.9 fF, Lg 165.3 against 172.3 fF |
+| the impedance into RFIN with G on 500 fF, from the extraction and from the schematic with the model, within a factor of 2 in \|Z\| and with the same sign of phase | `tests/test_extract.py` | 161.8 ohm at -63.2 deg against 220.4 ohm at -53.2 deg at 3.1 GHz, 29.2 ohm at -79.1 deg against 34.6 ohm at -79.2 deg at 4 GHz, 9.28 ohm at +58.7 deg against 5.87 ohm at +40.6 deg at 5 GHz |
+| the same spiral turned by 90 degrees and mirrored | `tests/test_extract.py` | the same capacitance to the substrate |
+
+At 5 GHz the schematic lies near the series resonance of Cc, Lg and the gate, so the routing's 39 fF from RFIN and 30 fF from G to VSS move |Z| by a factor of 1.6 there.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project.
@@ -220,6 +306,7 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | `specs/` | the block's YAML specification and corner list |
 | `design/uwb_lna/` | the sizing record and the xschem schematics |
 | `cells/` | the committed SPICE netlists written by xschem, which sign-off compares with the built ones |
+| `models/` | the inductor2 pi model, written by `python -m yucsize.inductor` |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the fault patches |
 | `doc/` | the design review table |
