@@ -27,12 +27,21 @@
 *   of the winding's outer area on the substrate (RSBLK, process
 *   specification Section 2.13).
 *
+* Cox carries a fringe term because an area-only oxide model gives about a
+* third of what klayout-pex extracts from a spiral's metal.
+*
 * The instance of a schematic passes w, s, d and nr_r alone and gets the
 * whole model. oxide=0 leaves the series branch and Cs alone, with no oxide
 * capacitance and no substrate branch, for netlists extracted by python -m
-* yucsize.extract, which hold each spiral's own capacitance from its metal
-* and write its substrate branch as plain elements. The model reads the
-* global parameter topmetal_rsh_factor and the temperature of the run.
+* yucsize.extract. That step extracts each spiral's metal with klayout-pex
+* on a copy of the layout without the IND marker, because the kit's LVS deck
+* takes the metal under the marker as part of the device, and sign-off wants
+* at least half of the capacitance that Magic finds, which counts the spiral
+* as wiring. The body's capacitance to the substrate is split equally between
+* LA and LB onto the spiral's own substrate node, with Rsub || Csub of this
+* model written beside it as plain elements, so each spiral's capacitance is
+* counted once. The model reads the global parameter topmetal_rsh_factor and
+* the temperature of the run.
 
 .subckt inductor2 LA LB SUB w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 oxide=1
 .param wu={w*1e6} su={s*1e6} du={d*1e6}

@@ -37,6 +37,8 @@ SUBSTRATE_OHM_M = 0.50
 FIT_HZ = (3.1e9, 5.0e9)
 L_REFERENCE_HZ = 4.0e9
 
+# Kit stack file: the CONDUCTOR entries TopMetal2 and TopMetal1 (THICKNESS, RPSQ),
+# the VIA entry TopVia2 (RPV) and the DIELECTRIC entries below each (THICKNESS, ER)
 ITF = Path("libs.tech") / "parasitics" / "itf" / "sg13g2_typ.itf"
 
 
@@ -560,12 +562,21 @@ HEADER = """\
 *   of the winding's outer area on the substrate (RSBLK, process
 *   specification Section 2.13).
 *
+* Cox carries a fringe term because an area-only oxide model gives about a
+* third of what klayout-pex extracts from a spiral's metal.
+*
 * The instance of a schematic passes w, s, d and nr_r alone and gets the
 * whole model. oxide=0 leaves the series branch and Cs alone, with no oxide
 * capacitance and no substrate branch, for netlists extracted by python -m
-* yucsize.extract, which hold each spiral's own capacitance from its metal
-* and write its substrate branch as plain elements. The model reads the
-* global parameter topmetal_rsh_factor and the temperature of the run.
+* yucsize.extract. That step extracts each spiral's metal with klayout-pex
+* on a copy of the layout without the IND marker, because the kit's LVS deck
+* takes the metal under the marker as part of the device, and sign-off wants
+* at least half of the capacitance that Magic finds, which counts the spiral
+* as wiring. The body's capacitance to the substrate is split equally between
+* LA and LB onto the spiral's own substrate node, with Rsub || Csub of this
+* model written beside it as plain elements, so each spiral's capacitance is
+* counted once. The model reads the global parameter topmetal_rsh_factor and
+* the temperature of the run.
 """
 
 

@@ -12,14 +12,13 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from . import kit
 from . import record as sizing
 from .errors import InputError
-from .layout.lna_input import mim_sides, read_network
+from .layout.lna_input import PORTS as INPUT_PORTS, mim_sides, read_network
 from .spec import ROOT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILT = ROOT / "build" / "views"
 
 PORTS = ["GP", "GN", "SP", "SN", "OUTP", "OUTN", "VCAS", "VSS"]
-INPUT_PORTS = ["RFIN", "G", "VSS"]
 
 
 def size(entry):
