@@ -541,11 +541,11 @@ def test_label_width_against_the_pins(width, passes, tmp_path):
 
 @pytest.mark.parametrize("value, passes", [("1.0005f", True), ("0.9995f", True), ("1.0007f", False), ("0.9993f", False)])
 def test_table_rounding_limit(value, passes):
-    netlist = extract.Netlist("lone", ["A", "VSS"], [], {1: ("A", "VSS", extract.spice_number(value))})
+    netlist = extract.Netlist("lone", ["A", "VSS"], [], {1: ("A", "VSS", ngspice.spice_number(value))})
     table = {1: ("A", "VSS", 1.0e-15)}
     if passes:
         rows, names = extract.pair(table, netlist, "table.csv", "netlist.spice")
-        assert rows == [("A", "VSS", extract.spice_number(value))] and names == {"A": "A", "VSS": "VSS"}
+        assert rows == [("A", "VSS", ngspice.spice_number(value))] and names == {"A": "A", "VSS": "VSS"}
     else:
         with pytest.raises(InputError, match="table.csv: row C1 gives 1 fF"):
             extract.pair(table, netlist, "table.csv", "netlist.spice")
@@ -562,7 +562,7 @@ def test_substrate_row_left_out_of_the_netlist():
 
 def test_spice_numbers():
     for text, value in (("1.46899f", 1.46899e-15), ("2.5e-15", 2.5e-15), ("3meg", 3e6), ("0.1p", 1e-13)):
-        assert extract.spice_number(text) == pytest.approx(value)
+        assert ngspice.spice_number(text) == pytest.approx(value)
     for text in ("abc", "1.2.3f", "nanf", ""):
         with pytest.raises(ValueError):
-            extract.spice_number(text)
+            ngspice.spice_number(text)

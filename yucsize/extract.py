@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import inductor, kit
+from .ngspice import spice_number
 from .errors import InputError
 
 # Kit layers
@@ -40,9 +41,6 @@ TABLE_HEADER = ["Device", "Net1", "Net2", "Capacitance [fF]"]
 TABLE_NAME = re.compile(r"^C(\d+)$")
 CAPACITOR_NAME = re.compile(r"^Cext_(\d+)$")
 TABLE_ROUNDING_F = 0.0006e-15
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-               "a": 1e-18}
-SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 
 
 @dataclass(eq=False)
@@ -97,16 +95,6 @@ class Result:
 
 def say(text):
     print(text, flush=True)
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise ValueError(text)
-    return value
 
 
 # Layout

@@ -6,10 +6,10 @@ import math
 import re
 
 from . import kit
+from .ngspice import spice_number
 from .errors import InputError
 
 GRID_UM = 0.005
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def tech_params_path():
@@ -22,10 +22,10 @@ def model_path():
 
 def si_value(text, path, key):
     """A number with an optional SI suffix, as the kit's PCell parameters write them."""
-    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([fpnum]?)\s*", str(text))
-    if not match:
-        raise InputError(path, f"{key} = {text!r} is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise InputError(path, f"{key} = {text!r} is not a number") from None
 
 
 @functools.cache

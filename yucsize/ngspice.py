@@ -14,6 +14,20 @@ from .errors import InputError
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 WARNING_LINE = re.compile(r"^\s*warning\b", re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+               "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 1.5f or 3meg; ValueError for anything else."""
+    match = SPICE_NUMBER.match(str(text).strip())
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 class BatchNgspice(NGspiceSimulator):

@@ -63,10 +63,6 @@ def number(value, name):
     return float(value)
 
 
-def on_grid(value_um, step_um):
-    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
-
-
 @dataclass
 class Box:
     left: int
@@ -162,7 +158,7 @@ class Drawing:
         bounds = mim.limits()
         for name, value in (("w", w_um), ("l", l_um)):
             number(value, f"cmim {name}")
-            if not on_grid(value, GRID / 1000):
+            if not inductor.on_grid(value, GRID / 1000):
                 raise ValueError(f"cmim {name} of {value} um is off the kit's {GRID} nm grid")
             if value < bounds["least_side_um"] - 1e-9:
                 raise ValueError(f"cmim {name} of {value} um is under the least side of {bounds['least_side_um']} um")

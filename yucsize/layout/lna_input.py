@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import GRID, Box, Drawing, snap
-from .. import inductor, mim
+from .. import block, inductor, mim
 from .. import record as sizing
 from ..errors import InputError
 from .primitives import PSD_OVERLAP
@@ -44,16 +44,9 @@ class Spiral:
 
 def read_network(record, path=sizing.RECORD):
     """The input network's element values and the spirals' geometry, refused when any is missing or garbled."""
-    network = record.get("network") if isinstance(record, dict) else None
-    elements = network.get("elements") if isinstance(network, dict) else None
-    if not isinstance(elements, dict):
-        raise InputError(path, "has no network.elements")
-    values = {}
-    for key in ELEMENT_KEYS:
-        value = elements.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise InputError(path, f"network.elements.{key} must be a positive number, not {value!r}")
-        values[key] = float(value)
+    flat = block.network(record, path)
+    values = {key: flat[key] for key in ELEMENT_KEYS}
+    network = record["network"]
 
     spirals = network.get("spirals")
     if not isinstance(spirals, dict):
