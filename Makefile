@@ -8,6 +8,7 @@ TABLES := build/gmid/index.json
 BUILT := build/views
 RECORD := design/uwb_lna/sizing.yaml
 SIZED := $(BUILT)/sizing.yaml
+ESTIMATES := design/uwb_lna/estimates.yaml
 NETLIST := $(BUILT)/lna_core.spice
 INPUT_NETLIST := $(BUILT)/lna_input.spice
 MODEL := $(BUILT)/inductor2.spice
@@ -41,8 +42,8 @@ $(TABLES): $(VENV)/.done $(SWEEP_SOURCES) specs/corners.yaml
 # Size the block into build/views, beside the committed record
 size: $(SIZED)
 
-$(SIZED): $(TABLES) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml
-	$(PY) -m yucsize.size --tables $(dir $(TABLES)) --out $@
+$(SIZED): $(TABLES) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml $(ESTIMATES)
+	$(PY) -m yucsize.size --tables $(dir $(TABLES)) --estimates $(ESTIMATES) --out $@
 
 # Write schematics and netlists from the committed record, never from the tables
 views: $(NETLIST) $(INPUT_NETLIST) $(MODEL)

@@ -180,7 +180,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
 Findings raised after the equation core
 ---------------------------------------
 
-These findings were raised against the plan after the equation core was built, and the plan holds the fix for each. DR27 and DR30 are covered in this release. The others stand in ``signoff/pending`` under the key given.
+These findings were raised against the plan after the equation core was built, and the plan holds the fix for each. All eight are covered by the tests and runs given.
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +197,13 @@ These findings were raised against the plan after the equation core was built, a
      - The record of d1c72a1 predicts a least gain of 18.35, 17.51 and 19.00 dB at tt, ss_hot and ff_cold, and the same half in ngspice gives 16.22, 15.12 and 17.21 dB, at 4.9 to 5 GHz. The kit's model puts about 36 fF of junction on the output, 81 fF on M1's drain and 50 fF on its source, and the tables hold none of it.
      - high
      - The tables store cjd and cjs at their bias, M2 is looked up at its own source-bulk voltage, and the closed forms, the noise model and the start-up model include the junctions. A half check holds the prediction within 1 dB of S11, 0.7 dB of gain and 0.3 dB of NF at every corner.
-     - Not built yet (``yucsize:review:DR25``).
+     - ``tests/test_gmid.py`` holds the table's drain-bulk and source-bulk capacitance (junction plus PSP's intrinsic cbd and cbs) against an AC run of an 88-finger device with source, drain and bulk apart at one bias per corner, M2's at VSB 0.47 V at ss_hot, within 5 % (40.57 against 40.57 fF and 56.10 against 56.10 fF at tt), and refuses a point just past either VSB edge. ``tests/test_halfcheck.py`` runs the half check on the record of d1c72a1: the least gain agrees with ngspice within 0.24 dB at every corner with the junctions in and misses by 1.49 to 2.19 dB with them taken out.
    * - DR26
      - The diode replica does not hold M1's current at ss_hot
      - Mb runs at VDS = VGS while M1's drain sits lower, so the half draws 2.35 mA at ss_hot against 2.64 mA at tt, and gm falls from 30.8 to 27.1 mS where NF binds.
      - high
      - The replica holds M1's current within 3 % of tt at every corner for a fixed DAC current, and the sizing treats it as part of the design.
-     - Not built yet (``yucsize:review:DR26``).
+     - The replica is a loop (``yucsize/replica.py``): Mb under a slice of M2 with its gate on VCAS, so Mb's drain follows M1's, fed from y, with a level-shift resistor and a start-up clamp from y to VB. ``tests/test_replica.py`` and ``tests/test_size.py`` hold the half current at the three corners within 3 % of tt and refuse a case just past 3 %. The committed record draws 2.510, 2.481 and 2.537 mA at tt, ss_hot and ff_cold in ``make size``'s operating-point runs (-1.2 % and +1.1 %), where the diode replica of d1c72a1 gives -10.7 % and +8.7 %.
    * - DR27
      - The kit's inductor estimates are defaults, not estimates
      - The PCell sets lEstim and rEstim as fixed defaults (33.303 pH and 577.7 mohm), true of its default geometry alone, so a comparison at other geometries would fail a correct model or pass one tuned to the defaults.
@@ -215,13 +215,13 @@ These findings were raised against the plan after the equation core was built, a
      - The benches simulate every spiral with the pi model, whose oxide capacitance and substrate branch sit on each terminal, while the sizing took only the resistance. At LL's output end this costs about 2 dB of gain at 4 GHz that the prediction would not see.
      - high
      - The closed forms, the noise model, the start-up model and the half check take every spiral's whole model at its solved geometry and at each corner.
-     - Not built yet. The model and the solved geometries exist (``yucsize/inductor.py``, ``network.spirals`` of the record), and the equation core does not use them yet (``yucsize:review:DR28``).
+     - ``tests/test_match_spirals.py`` holds the closed forms with each spiral's pi model against the nodal network to 1.5e-15, and ``tests/test_halfcheck.py`` holds the committed record's prediction against ngspice with ``models/inductor2.spice`` at every corner: worst S11 within 0.82 dB, least gain within 0.13 dB and greatest NF within 0.18 dB. The half check also showed that the model file's temperature-scaled resistors were noiseless B sources in ngspice, and ``tests/test_inductor.py`` now holds the model's port noise to 4kT Re(Z) within 1 % at ss_hot and ff_cold.
    * - DR29
      - Wiring estimates read from steps that run later
      - The estimates on RFIN, the gate net and the output were to come from extractions that run after the sizing, and are never committed, so a fresh clone has nothing to read and the record would depend on itself.
      - medium
      - The estimates are a committed input that names the run each figure came from, with the spirals' own capacitance taken out, refreshed by a command outside ``make``.
-     - Not built yet (``yucsize:review:DR29``).
+     - ``design/uwb_lna/estimates.yaml`` is committed and names the run of each part, and ``python -m yucsize.estimates --refresh`` rewrites it outside ``make``. ``make size`` reads it, and sign-off's ``rebuilt`` check holds the record built on a fresh clone to the committed one. ``tests/test_estimates.py`` refuses a missing or garbled file and holds the netlist sums to hand counts with the spirals' own metal left out.
    * - DR30
      - The inductor's DC resistance test leaves out TopMetal1
      - For two turns or more, inductor2 runs its leads and crossings on TopMetal1 through TopVia2 arrays, so a TopMetal2-only figure is at least 22 % low and overstates Q at ss_hot.
@@ -233,12 +233,12 @@ These findings were raised against the plan after the equation core was built, a
      - A replica whose drain is held at M1's drain voltage cannot be diode-connected, so VB becomes the output of a loop, while the start-up model still charges VB through a diode.
      - medium
      - The sizing chooses the replica circuit, counts its current in the 0.3 mA allotment and models it in the start-up model, held by a transient within 10 %.
-     - Not built yet (``yucsize:review:DR31``).
+     - ``tests/test_startup.py`` runs the replica loop that ``replica.choose`` gives for M1 and M2 of the record of d1c72a1, VB and both gates at ss_hot in ngspice against the start-up model: VB reaches 50 % and 90 % of its settled value at 18.76 and 45.55 ns against 19.28 and 46.46 ns, and each gate at 27.61 and 57.48 ns against 28.31 and 58.49 ns, within 10 %, and the model scaled by 0.8 or 1.25 is caught. The sizing counts the loop's source and the mirror branch that feeds it, twice the source, in the 0.3 mA allotment.
    * - DR32
      - The half check of the first record would fail for the wrong reason
      - A half check against the predictions stored in the record of d1c72a1 fails on gain whether or not the junctions are added, since those predictions came from the old closed forms.
      - medium
      - The half check recomputes the prediction from the record's sizes with the current equation core, and on that record its gain part passes with the junctions and fails without them.
-     - Not built yet (``yucsize:review:DR32``).
+     - ``python -m yucsize halfcheck RECORD`` recomputes the prediction from the record's sizes with the current equation core and prints it beside ngspice and the stored prediction. ``tests/test_halfcheck.py`` holds the gain part of the record of d1c72a1 passing with the junctions and failing without them.
 
 The two figures of DR13 follow from the envelope 1 - exp(-t / 120 ns): it reaches 10^(-1/20) of final at 120 ln(1 / 0.109) = 266 ns, and 10^(-1/20) of its value at 200 ns at 154 ns.

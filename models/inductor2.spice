@@ -12,7 +12,9 @@
 *   TopMetal1 RPSQ, VIA TopVia2 RPV). Its DC part scales with
 *   topmetal_rsh_factor x (1 + 3800 ppm/K (T - 27 C)), the TopMetal2
 *   temperature coefficient of the kit's process specification (Section
-*   2.13), and its skin part with the square root of that factor. The skin
+*   2.13), and its skin part with the square root of that factor, written
+*   as a tc1 and tc2 pair (its series to second order), because ngspice makes
+*   an element whose value reads the temperature a B source without noise. The skin
 *   part is a parallel R-L section per metal, fitted at 3.1 and 5 GHz to a
 *   strip whose current flows within one skin depth of both broad faces.
 * - The inductance is the modified Wheeler expression for an octagonal spiral
@@ -79,12 +81,12 @@
 .param radius={((outer*0.5135139178148191)*1e-06)}
 .param rsub={(0.5/(4*radius))}
 .param csub={(((4*radius)*8.8541878128e-12)*11.9)}
-Rdc LA n1 r={(rdc2+rdc1+rdc_via)*topmetal_rsh_factor*(1+3.8e-3*(temper-27))}
+Rdc LA n1 r={(rdc2+rdc1+rdc_via)*topmetal_rsh_factor} tc1=0.0038
 Lmain n1 n2 {l_main}
-Rskin2 n2 n3 r={rskin2*sqrt(topmetal_rsh_factor*(1+3.8e-3*(temper-27)))}
-Lskin2 n2 n3 {lskin2*sqrt(topmetal_rsh_factor*(1+3.8e-3*(temper-27)))}
-Rskin1 n3 LB r={max(rskin1,1e-9)*sqrt(topmetal_rsh_factor*(1+3.8e-3*(temper-27)))}
-Lskin1 n3 LB {max(lskin1,1e-21)*sqrt(topmetal_rsh_factor*(1+3.8e-3*(temper-27)))}
+Rskin2 n2 n3 r={rskin2*sqrt(topmetal_rsh_factor)} tc1=0.0019 tc2=-1.805e-06
+Lskin2 n2 n3 {lskin2*sqrt(topmetal_rsh_factor)} tc1=0.0019 tc2=-1.805e-06
+Rskin1 n3 LB r={max(rskin1,1e-9)*sqrt(topmetal_rsh_factor)} tc1=0.0019 tc2=-1.805e-06
+Lskin1 n3 LB {max(lskin1,1e-21)*sqrt(topmetal_rsh_factor)} tc1=0.0019 tc2=-1.805e-06
 Cs LA LB {max(cs,1e-21)}
 Coxa LA nsub {max(oxide*cox/2,1e-21)}
 Coxb LB nsub {max(oxide*cox/2,1e-21)}

@@ -32,7 +32,7 @@ def load_case(path=CASE):
 def render(case, elements, analysis, output):
     """The test half's deck for one analysis (op, ac or noise) with the given elements."""
     corner = spec.corner(case.corner)
-    values = {name: f"{value:.9g}" for name, value in vars(elements).items()}
+    values = {name: f"{value:.9g}" for name, value in vars(elements).items() if isinstance(value, (int, float))}
     series = {f"{name}_r": f"{value:.9g}" for name, value in elements.series_resistances().items()}
     low, high = half.band()
     environment = Environment(loader=FileSystemLoader(CASE.parent), undefined=StrictUndefined,
@@ -48,9 +48,9 @@ def render(case, elements, analysis, output):
 def operating_point(folder, case, output="half.txt"):
     """Run the test half's op and take M1 and M2 from the table at it.
 
-    M2's source sits above its bulk and the table has no VSB axis, so M2 is taken at
-    its VDS and the VGS at which the table carries its current. The point at M2's VGS
-    as read is returned beside it.
+    M2's source is M1's drain, so M2 is taken at VSB = M1's VDS, at its VDS and the
+    VGS at which the table carries its current. The point at M2's VGS as read is
+    returned beside it.
     """
     data, warnings = ngspice.run(folder, "half_op.sp", render(case, case.elements, "op", output), output, OP_HEADER,
                                  rows=1)
@@ -62,9 +62,11 @@ def operating_point(folder, case, output="half.txt"):
     tables = gmid.load(case.device["model"], case.corner)
     length_um, fingers = case.device["l_um"], case.device["fingers"]
     m1 = tables.at(vgs1, vds1, length_um, fingers)
-    m2_as_read = tables.at(vgs2, vds2, length_um, fingers)
-    m2 = tables.at(tables.vgs_for(id2, vds2, length_um, fingers), vds2, length_um, fingers)
-    print(f"  table: M1 ID {m1.id_a * 1e3:.4f} mA, gm {m1.gm_s * 1e3:.2f} mS; M2 at its VGS as read ID "
-          f"{m2_as_read.id_a * 1e3:.4f} mA, gm {m2_as_read.gm_s * 1e3:.2f} mS; M2 at VGS {m2.vgs_v:.4f} V for its "
-          f"current, gm {m2.gm_s * 1e3:.2f} mS", flush=True)
+    m2_as_read = tables.at(vgs2, vds2, length_um, fingers, vds1)
+    m2 = tables.at(tables.vgs_for(id2, vds2, length_um, fingers, vds1), vds2, length_um, fingers, vds1)
+    print(f"  table: M1 ID {m1.id_a * 1e3:.4f} mA, gm {m1.gm_s * 1e3:.2f} mS; M2 at VSB {vds1:.4f} V and its VGS as "
+          f"read ID {m2_as_read.id_a * 1e3:.4f} mA, gm {m2_as_read.gm_s * 1e3:.2f} mS; M2 at VGS {m2.vgs_v:.4f} V for "
+          f"its current, gm {m2.gm_s * 1e3:.2f} mS; junctions M1 {m1.cjs_f * 1e15:.1f} fF source, "
+          f"{m1.cjd_f * 1e15:.1f} fF drain, M2 {m2.cjs_f * 1e15:.1f} fF source, {m2.cjd_f * 1e15:.1f} fF drain",
+          flush=True)
     return m1, m2, m2_as_read

@@ -163,6 +163,51 @@ def test_parts_can_be_switched_off():
     assert model.drain_noise_a2_hz == point.sid_a2_hz
 
 
+def test_junctions_are_stamped_and_can_be_switched_off():
+    point = gmid.load(gmid.DEVICE, CORNER).at(0.55, VDS_V, LENGTH_UM, FINGERS)
+    model = Device.from_point(point)
+    bare = Device.from_point(point, without={"junctions"})
+    say(f"junctions: Cjd {model.cjd_f * 1e15:.2f} fF, Cjs {model.cjs_f * 1e15:.2f} fF; without them "
+        f"{bare.cjd_f} and {bare.cjs_f}")
+    assert (model.cjd_f, model.cjs_f) == (point.cjd_f, point.cjs_f)
+    assert model.cjd_f > 0 and model.cjs_f > 0
+    assert (bare.cjd_f, bare.cjs_f) == (0, 0)
+
+    # Drive the drain alone, gate and source grounded, then the source alone
+    omega = 2 * math.pi * FREQUENCY_HZ
+    for node, expected in (("d", model.cjd_f + model.cgd_f), ("s", None)):
+        network = Network(FREQUENCY_HZ)
+        network.signal("drive", GROUND, node)
+        network.short("g")
+        other = "s" if node == "d" else "d"
+        network.short(other)
+        model.stamp(network, "M", "d", "g", "s", GROUND)
+        solution = network.solve()
+        admittance = 1 / solution.voltage(node)["drive"]
+        if node == "d":
+            say(f"  drain admittance {admittance.imag / omega * 1e15:.3f} fF against Cjd + Cgd {expected * 1e15:.3f} fF")
+            assert admittance.imag / omega == pytest.approx(expected, rel=1e-9)
+        else:
+            # gm holds the source at a low impedance, and Cjs adds to Cgs there
+            without = Network(FREQUENCY_HZ)
+            without.signal("drive", GROUND, "s")
+            without.short("g")
+            without.short("d")
+            bare.stamp(without, "M", "d", "g", "s", GROUND)
+            bare_admittance = 1 / without.solve().voltage("s")["drive"]
+            extra = (admittance - bare_admittance).imag / omega
+            say(f"  source admittance gains {extra * 1e15:.3f} fF against Cjs {model.cjs_f * 1e15:.3f} fF")
+            assert extra == pytest.approx(model.cjs_f, rel=1e-9)
+
+
+def test_negative_junction_is_refused():
+    point = gmid.load(gmid.DEVICE, CORNER).at(0.55, VDS_V, LENGTH_UM, FINGERS)
+    model = Device.from_point(point)
+    say("a device with Cjd of -1 fF")
+    with pytest.raises(ValueError, match="cjd_f must not be negative"):
+        Device(**{**vars(model), "cjd_f": -1e-15})
+
+
 def test_unknown_part_is_refused():
     point = gmid.load(gmid.DEVICE, CORNER).at(0.55, VDS_V, LENGTH_UM, FINGERS)
     say("switching off a part the model lacks")

@@ -49,8 +49,15 @@ def test_nmos_deck_holds_every_finger_count():
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 27" in deck
     assert "set num_threads=1" in deck
     for index, fingers in enumerate(gmid.FINGER_COUNTS, 1):
-        assert f"XM{index} d g 0 0 sg13_lv_nmos w={fingers * 2.5:g}u l=0.13u ng={fingers}" in deck
+        assert f"XM{index} d g 0 b sg13_lv_nmos w={fingers * 2.5:g}u l=0.13u ng={fingers}" in deck
+    assert "VB b 0 0\n" in deck
     assert "dc VG 0 1.2 0.005 VD 0 1.2 0.05" in deck
+
+
+def test_decks_hold_the_bulk_below_the_source():
+    say("rendering the nmos deck at VSB 0.75 V and the pmos deck at VSB 0.5 V")
+    assert "VB b 0 -0.75\n" in gmid.render_deck("sg13_lv_nmos", spec.corner("tt"), 0.13, 0.75)
+    assert "VB b 0 0.5\n" in gmid.render_deck("sg13_lv_pmos", spec.corner("tt"), 0.13, 0.5)
 
 
 def test_pmos_deck_sweeps_negative_voltages():
@@ -66,7 +73,8 @@ def test_every_table_holds_the_grid(device_tables):
     for (device, corner), tables in device_tables.items():
         shape = tuple(len(axis) for axis in tables.axes)
         say(f"{device} {corner}: grid {shape}, {tables.temp_c:g} C")
-        assert shape == (gmid.VGS_POINTS, gmid.VDS_POINTS, len(gmid.LENGTHS_UM), len(gmid.FINGER_COUNTS))
+        assert shape == (gmid.VGS_POINTS, gmid.VDS_POINTS, len(gmid.LENGTHS_UM), len(gmid.FINGER_COUNTS),
+                         len(gmid.vsb_values(device)))
         assert tables.temp_c == spec.corner(corner).temp_c
         curve = tables.curve()
         assert np.all(np.diff(curve.id_a[40:]) > 0)
@@ -111,6 +119,40 @@ def test_capacitances_match_y_parameters(device_tables, device, corner, tmp_path
     assert point.cgg_f < 0.6 * cgg_f and point.cgd_f < 0.2 * cgd_f
 
 
+# Junction check: M1's bias at tt, M2's at ss_hot with its source raised, M1's at ff_cold
+JUNCTION_POINTS = {"tt": (2.55e-3, 0.6, 0.13, 88, 0.0), "ss_hot": (2.4e-3, 0.6, 0.13, 88, 0.47),
+                   "ff_cold": (2.9e-3, 0.72, 0.13, 88, 0.0)}
+JUNCTION_FREQUENCY_HZ = 1e8
+
+
+@pytest.mark.parametrize("corner", gmid.corner_names())
+def test_junctions_match_an_ac_run(device_tables, corner, tmp_path):
+    current_a, vds_v, length_um, fingers, vsb_v = JUNCTION_POINTS[corner]
+    tables = device_tables["sg13_lv_nmos", corner]
+    vgs_v = tables.vgs_for(current_a, vds_v, length_um, fingers, vsb_v)
+    point = tables.at(vgs_v, vds_v, length_um, fingers, vsb_v)
+    setting = spec.corner(corner)
+
+    # Drive drain and source in turn and read the bulk current
+    deck = DECKS.get_template("junction.sp.j2").render(
+        corner=corner, mos=setting.mos, temp_c=f"{setting.temp_c:g}", vs_v=f"{vsb_v:g}",
+        vg_v=f"{vsb_v + vgs_v:.6f}", vd_v=f"{vsb_v + vds_v:g}", w_um=f"{fingers * gmid.FINGER_W_UM:g}",
+        length_um=length_um, fingers=fingers, frequency_hz=f"{JUNCTION_FREQUENCY_HZ:g}", output="cj.txt")
+    data, _ = ngspice.run(tmp_path, "junction.sp", deck, "cj.txt", ["frequency", "ac1.cdb", "csb", "op1.id"], rows=1)
+    _, cdb_f, csb_f, id_a = data[0]
+
+    say(f"sg13_lv_nmos {corner}, {fingers} fingers at {current_a * 1e3:g} mA, VDS {vds_v} V, VSB {vsb_v} V: "
+        f"drain to bulk table {point.cdb_total_f * 1e15:.2f} fF (cjd {point.cjd_f * 1e15:.2f}), AC {cdb_f * 1e15:.2f} fF; "
+        f"source to bulk table {point.csb_total_f * 1e15:.2f} fF (cjs {point.cjs_f * 1e15:.2f}), AC {csb_f * 1e15:.2f} fF; "
+        f"current in the AC deck {id_a * 1e3:.4f} mA")
+    assert id_a == pytest.approx(current_a, rel=0.01)
+    assert point.cdb_total_f == pytest.approx(cdb_f, rel=0.05)
+    assert point.csb_total_f == pytest.approx(csb_f, rel=0.05)
+
+    # Show that leaving the junctions out misses by far more than the tolerance
+    assert point.cbd_f < 0.2 * cdb_f and point.cbs_f < 0.3 * csb_f
+
+
 def test_noise_parameters_by_hand(device_tables):
     point = device_tables["sg13_lv_nmos", "tt"].at(0.551, 0.45, 0.13, 88)
     kelvin = 27 + 273.15
@@ -126,24 +168,25 @@ def test_noise_parameters_by_hand(device_tables):
 # Edges
 
 EDGES = [("VGS", 0, -0.001), ("VGS", 0, 1.201), ("VDS", 1, -0.001), ("VDS", 1, 1.201),
-         ("L", 2, 0.1299), ("L", 2, 1.0001), ("finger count", 3, 0.999), ("finger count", 3, 128.001)]
+         ("L", 2, 0.1299), ("L", 2, 1.0001), ("finger count", 3, 0.999), ("finger count", 3, 128.001),
+         ("VSB", 4, -0.001), ("VSB", 4, 1.001)]
 
 
 @pytest.mark.parametrize("name, position, value", EDGES)
 def test_point_just_outside_each_edge_fails(device_tables, name, position, value):
     tables = device_tables["sg13_lv_nmos", "ss_hot"]
-    point = [0.6, 0.6, 0.2, 32]
+    point = [0.6, 0.6, 0.2, 32, 0.3]
     point[position] = value
     say(f"asking for {name} {value} at ss_hot")
     with pytest.raises(ValueError, match=f"{name} .* is outside .* never extrapolated"):
         tables.at(*point)
 
 
-@pytest.mark.parametrize("position", range(4))
+@pytest.mark.parametrize("position", range(5))
 def test_points_on_each_edge_pass(device_tables, position):
     tables = device_tables["sg13_lv_pmos", "ff_cold"]
     for value in (tables.axes[position][0], tables.axes[position][-1]):
-        point = [0.6, 0.6, 0.2, 32]
+        point = [0.6, 0.6, 0.2, 32, 0.3]
         point[position] = value
         say(f"asking for {point} at ff_cold")
         assert math.isfinite(tables.at(*point).id_a)
@@ -234,6 +277,7 @@ def test_hand_written_sweep_parses(tiny_grid):
     say("parsing the hand-written sweep of 3 x 2 points")
     arrays = read_tiny("tiny_good.txt")
     assert arrays["gm_s"].shape == (3, 2, 1)
+    assert arrays["cjs_f"][1, 1, 0] == pytest.approx(5e-14)
     assert arrays["gm_s"][2, 1, 0] == pytest.approx(1e-2 + 1e-9)
 
 
@@ -241,7 +285,7 @@ def test_hand_written_sweep_parses(tiny_grid):
     ("absent.txt", "missing"),
     ("tiny_short.txt", "holds 5 points, the run asked for 6"),
     ("tiny_garbled.txt", "line 5: '1.0e-1x' is not a number"),
-    ("tiny_columns.txt", "line 4 has 13 columns"),
+    ("tiny_columns.txt", "line 4 has 17 columns"),
     ("tiny_grid.txt", "do not follow the sweep grid"),
 ])
 def test_bad_sweep_output_is_named(tiny_grid, name, words):
@@ -284,7 +328,7 @@ def test_damaged_table_is_named(device_tables, tmp_path, damage, words):
         del content["sid_a2_hz"]
     elif damage == "nan":
         content["gm_s"] = content["gm_s"].copy()
-        content["gm_s"][10, 3, 1, 2] = np.nan
+        content["gm_s"][10, 3, 1, 2, 1] = np.nan
     elif damage == "shape":
         content["cgs_f"] = content["cgs_f"][:, :-1]
     else:
@@ -311,3 +355,29 @@ def test_unknown_corner_is_refused(tmp_path):
     with pytest.raises(InputError, match="unknown corner 'xx'"):
         gmid.sweep(corners=("xx",), folder=tmp_path)
     assert not list(tmp_path.iterdir())
+
+
+# Slices of one size
+
+@pytest.mark.parametrize("corner, current_a, vds_v, length_um, fingers, vsb_v", [
+    ("tt", 2.55e-3, 0.6, 0.13, 88, 0.0), ("ss_hot", 2.4e-3, 0.6, 0.18, 32, 0.47), ("ff_cold", 80e-6, 0.5, 0.13, 2, 0.0)])
+def test_slice_gives_what_the_table_gives(device_tables, corner, current_a, vds_v, length_um, fingers, vsb_v):
+    tables = device_tables["sg13_lv_nmos", corner]
+    piece = gmid.Slice(tables, length_um, fingers)
+    vgs = piece.vgs_for(current_a, vds_v, vsb_v)
+    expected = tables.vgs_for(current_a, vds_v, length_um, fingers, vsb_v)
+    say(f"{corner}, {fingers} fingers at L {length_um} um: VGS {vgs:.6f} V from the slice, {expected:.6f} V from the table")
+    assert vgs == pytest.approx(expected, abs=1e-8)
+    found, reference = piece.at(vgs, vds_v, vsb_v), tables.at(vgs, vds_v, length_um, fingers, vsb_v)
+    for name in ("id_a", "gm_s", "gdo_s", "cjd_f", "cjs_f", "cgs_f", "sid_a2_hz"):
+        assert getattr(found, name) == pytest.approx(getattr(reference, name), rel=1e-12)
+
+
+def test_slice_refuses_a_point_off_its_table(device_tables):
+    piece = gmid.Slice(device_tables["sg13_lv_nmos", "tt"], 0.13, 88)
+    for point in ((0.6, 0.6, 1.001), (0.6, -0.001, 0.0), (1.201, 0.6, 0.0)):
+        say(f"asking the slice for VGS, VDS, VSB {point}")
+        with pytest.raises(ValueError, match="never extrapolated"):
+            piece.at(*point)
+    with pytest.raises(ValueError, match="outside the sg13_lv_nmos table"):
+        piece.vgs_for(1.0, 0.6, 0.0)

@@ -248,6 +248,48 @@ def test_pi_model_in_ngspice_matches_the_core(geometry, tmp_path):
         assert abs(complex(real, imaginary) / core - 1) < 1e-3
 
 
+NOISE_BENCH = """\
+* spiral noise against 4kT Re(Z) at {corner}
+.include {model}
+.param topmetal_rsh_factor={factor}
+.temp {temp}
+X1 a 0 0 inductor2 {instance}
+I1 0 a dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+ac lin 3 3.1e9 5e9
+let zr = real(v(a))
+wrdata {impedance} zr
+noise v(a) I1 lin 3 3.1e9 5e9
+setplot noise1
+let vn = onoise_spectrum * onoise_spectrum
+wrdata {output} vn
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner_name", ["ss_hot", "ff_cold"])
+def test_model_resistances_are_noisy_in_ngspice(corner_name, tmp_path):
+    """A passive network at one temperature gives 4kT Re(Z) at its port, so a noiseless element shows as a gap."""
+    corner = spec.load_corners()[corner_name]
+    geometry = Geometry(12.0, 2.1, 247.67, 2)
+    instance = " ".join(f"{key}={value}" for key, value in geometry.instance().items())
+    text = NOISE_BENCH.format(corner=corner.name, model=ROOT / "models" / "inductor2.spice",
+                              factor=corner.topmetal_rsh_factor, temp=corner.temp_c, instance=instance,
+                              impedance="zr.txt", output="vn.txt")
+    data, _ = ngspice.run(tmp_path / "noise", "noise.sp", text, "vn.txt", ["frequency", "vn"], rows=3)
+    real = ngspice.read_columns(tmp_path / "noise" / "zr.txt", ["frequency", "zr"], rows=3)
+    kelvin = corner.temp_c + 273.15
+    for (frequency, density), (_, resistance) in zip(data, real):
+        expected = 4 * 1.380649e-23 * kelvin * resistance
+        print(f"{corner_name} {frequency / 1e9:.2f} GHz: ngspice {density:.4e} V2/Hz, 4kT Re(Z) {expected:.4e} V2/Hz",
+              flush=True)
+        assert abs(density / expected - 1) < 0.01
+
+
 # Solver
 
 def test_solved_geometry_gives_its_target():

@@ -9,11 +9,12 @@ import pytest
 import yaml
 
 from yucsize import __main__ as command
-from yucsize import block, invariants
+from yucsize import block, invariants, record
 
 CASE = Path(__file__).resolve().parent / "cases" / "invariants" / "record.yaml"
 OMEGA_T = "omega_T Ls = Rs at tt"
 RE_ZIN = "Re(Zin) = Rs across the band"
+SUPPLY = "supply current within its target"
 
 
 def say(text):
@@ -52,9 +53,15 @@ def by_name(results):
 
 # The sized record
 def test_record_is_accepted(capsys):
-    code, out, _ = run(CASE, capsys)
+    code, out, _ = run(record.RECORD, capsys)
     assert code == 0
-    assert "accepted: 3 of 3" in out
+    assert "accepted: 4 of 4" in out
+
+
+def test_diode_replica_record_breaks_the_supply_target(capsys):
+    result = by_name(invariants.check(CASE))[SUPPLY]
+    say(f"  {result.figure}")
+    assert result.broken and "6.06 mA at ff_cold" in result.figure
 
 
 # omega_T Ls = Rs at tt
@@ -72,16 +79,16 @@ def test_omega_t_ls_tolerance(tmp_path, capsys, ratio, broken):
         assert OMEGA_T not in err
 
 
-def test_two_broken_invariants_are_both_reported(tmp_path, capsys):
+def test_broken_invariants_are_all_reported(tmp_path, capsys):
     data = base()
     elements = data["network"]["elements"]
     elements["ls_h"] *= 1.08
     elements["cp_f"] *= 3
     code, _, err = run(write(tmp_path, data), capsys)
     assert code == 1
-    assert "2 of 3 invariants broken" in err
+    assert "3 of 4 invariants broken" in err and SUPPLY in err
     assert OMEGA_T in err and "1.0799 Rs (+7.99%" in err
-    assert RE_ZIN in err and "0.338 Rs at 3.300 GHz at ss_hot" in err
+    assert RE_ZIN in err and "0.352 Rs at 5.000 GHz at ss_hot" in err
 
 
 # Worst point over the corners

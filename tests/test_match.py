@@ -165,14 +165,11 @@ def test_omega_t_error_by_hand(halves):
 
 
 # Bands of the sized elements
-def test_bands_hold_their_values(record):
-    sizer = passives.Sizer(record)
+def test_ls_band_holds_omega_t(record):
     values = block.network(record, CASE)
-    bands = sizer.bands(values)
-    for name, (low, high) in bands.items():
-        say(f"{name}: {values[name]:.4g} in {low:.4g} to {high:.4g}")
-        assert low <= values[name] <= high
-    tt = sizer.tt
-    for edge in bands["ls_h"]:
-        error = passives.omega_t_error(tt, dict(values, ls_h=edge))
+    tt = block.half(record, "tt", CASE, values=values)
+    for edge in record["network"]["bands"]["ls_h"]:
+        elements = replace(tt.elements, ls_h=edge)
+        error = match.omega_t_ls_error(elements, tt.m1)
+        say(f"Ls at its band edge {edge * 1e12:.1f} pH: omega_T Ls = {1 + error:.4f} Rs")
         assert abs(error) <= match.OMEGA_T_TOLERANCE + 0.005

@@ -13,11 +13,12 @@ from yucsize.equations import match
 GROUND = "0"
 
 s = sympy.Symbol("s")
-Ct, Cgd, Cc, Cgb, Cx, Cout = sympy.symbols("Ct Cgd Cc Cgb Cx Cout", positive=True)
+Ct, Cgd, Cc, Cgb, Cx, Cout, Cjs = sympy.symbols("Ct Cgd Cc Cgb Cx Cout Cjs", positive=True)
 Lg, Ls, LL = sympy.symbols("Lg Ls LL", positive=True)
 Rg, RL, Rs, R_lg, R_ls, R_ll = sympy.symbols("Rg RL Rs R_lg R_ls R_ll", positive=True)
 gm, gds, gm2, gds2 = sympy.symbols("gm gds gm2 gds2", positive=True)
-SYMBOLS = (s, Ct, Cgd, Cc, Cgb, Cx, Cout, Lg, Ls, LL, Rg, RL, Rs, R_lg, R_ls, R_ll, gm, gds, gm2, gds2)
+Ya = sympy.Symbol("Ya", positive=True)
+SYMBOLS = (s, Ct, Cgd, Cc, Cgb, Cx, Cout, Cjs, Lg, Ls, LL, Rg, RL, Rs, R_lg, R_ls, R_ll, gm, gds, gm2, gds2, Ya)
 RING, *_ = ring(SYMBOLS, sympy.QQ)
 
 # Branches of the core's half
@@ -373,6 +374,31 @@ def test_equation4_limit():
                                             yl), Cc)
     assert same(closed, equation4(equation3()))
     say("  match.voltage_gain with match.series_load equals Equation 4")
+
+
+def inner_node_circuit(source):
+    """The core's half with Ya from the node between Cc and Lg to VSS and Cjs beside Ls."""
+    return ([source, impedance("in", "a", 1 / (s * Cc)), admittance("a", GROUND, Ya), impedance("a", "g", ZLG),
+             capacitor("s", GROUND, Cjs)] + gate_and_source() + cascode() + core_load())
+
+
+def test_gain_with_an_inner_shunt():
+    say("gain and series impedance with a shunt between Cc and Lg and the source junction")
+    ys = 1 / ZLS + s * Cjs
+    gate = match.gate_impedance(s * Ct, YG, s * Cgd, core_yx(), gm, gds, ys)
+    series = 1 / (s * Cc) + 1 / (Ya + 1 / (ZLG + gate))
+    assert same(solve(inner_node_circuit(current("in", 1)), "in"), series)
+    say("  Zin series equals 1/(s Cc) + 1 / (Ya + 1 / (Z_Lg + match.gate_impedance))")
+    gain = match.voltage_gain(ZLG, s * Ct, YG, s * Cgd, core_yx(), gm, gds, ys, gm2, gds2, core_yl(),
+                              z_first=1 / (s * Cc), y_inner=Ya)
+    derived = solve(inner_node_circuit(voltage("in", 1)), "out")
+    assert same(derived, gain)
+    say("  vout/vin equals match.voltage_gain with z_first and y_inner")
+
+    # Leaving the shunt at the input node instead is a different circuit
+    wrong = match.voltage_gain(1 / (s * Cc) + ZLG, s * Ct, YG, s * Cgd, core_yx(), gm, gds, ys, gm2, gds2, core_yl())
+    assert not same(derived, wrong)
+    say("  without the inner node: differs")
 
 
 def test_wrong_forms_fail():

@@ -4,6 +4,7 @@ import math
 import time
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,9 +12,10 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from yucsize import gmid, measure, ngspice, spec
+from yucsize import gmid, kit, measure, ngspice, replica, spec
 from yucsize.equations import half, startup
 from yucsize.equations.match import Match
+from yucsize.errors import InputError
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "noise" / "half.yaml"
@@ -35,6 +37,10 @@ LINEAR_TOLERANCE = 0.02
 SIMULATION_TOLERANCE = 0.25
 OUTPUT = "out.txt"
 OP_HEADER = ["src", "vgs1", "vds1", "vgs2", "vds2", "id1", "id2", "idb", "vbias"]
+LOOP = CASES / "replica" / "loop.yaml"
+OLD_RECORD = CASES / "halfcheck" / "record_d1c72a1.yaml"
+LOOP_SPAN_S = 250e-9
+RISE_TOLERANCE = 0.10
 
 
 def say(text):
@@ -285,16 +291,19 @@ def load_elements():
     return replace(half.Elements.from_mapping(data["elements"]), cpad_f=0.0, cgnet_f=0.0)
 
 
-def test_tone_gain_follows_the_closed_forms(device_tables):
+@pytest.mark.parametrize("m2_length_um, m2_fingers", [(None, None), (0.18, 64)])
+def test_tone_gain_follows_the_closed_forms(device_tables, m2_length_um, m2_fingers):
     tables = device_tables[gmid.DEVICE, CORNER]
     elements = load_elements()
     began = time.perf_counter()
-    gain_at = startup.tone_gain(elements, tables, 0.47, 0.6, LENGTH_UM, FINGERS, TONE_HZ)
+    gain_at = startup.tone_gain(elements, tables, 0.47, 0.6, LENGTH_UM, FINGERS, TONE_HZ, m2_length_um, m2_fingers)
     took = time.perf_counter() - began
-    say(f"tone gain grid from {gain_at.voltages[0]:.4f} V to {gain_at.voltages[-1]:.4f} V in {took:.2f} s")
+    length, fingers = m2_length_um or LENGTH_UM, m2_fingers or FINGERS
+    say(f"tone gain with M2 of {fingers} fingers at L {length:g} um, grid from {gain_at.voltages[0]:.4f} V to "
+        f"{gain_at.voltages[-1]:.4f} V in {took:.2f} s")
     for vg in (0.55, 0.5612, 0.58):
         m1 = tables.at(vg, 0.47, LENGTH_UM, FINGERS)
-        m2 = tables.at(tables.vgs_for(m1.id_a, 0.6, LENGTH_UM, FINGERS), 0.6, LENGTH_UM, FINGERS)
+        m2 = tables.at(tables.vgs_for(m1.id_a, 0.6, length, fingers, 0.47), 0.6, length, fingers, 0.47)
         direct = abs(Match(elements, m1, m2).gain(TONE_HZ))
         say(f"  VG {vg:.4f} V: grid {gain_at(vg):.5f}, direct {direct:.5f}")
         assert gain_at(vg) == pytest.approx(direct, rel=2e-3)
@@ -305,7 +314,7 @@ def test_tone_gain_follows_the_closed_forms(device_tables):
 # Second simulation of the start-up
 def render_deck(analysis, elements, corner, path, stop_s):
     step = 1 / TONE_HZ / POINTS_PER_CYCLE
-    values = {name: f"{value:.9g}" for name, value in vars(elements).items()}
+    values = {name: f"{value:.9g}" for name, value in vars(elements).items() if isinstance(value, (int, float))}
     series = {f"{name}_r": f"{value:.9g}" for name, value in elements.series_resistances().items()}
     environment = Environment(loader=FileSystemLoader(CASES / "startup"), undefined=StrictUndefined,
                               keep_trailing_newline=True)
@@ -402,3 +411,243 @@ def test_comparison_catches_a_wrong_prediction(simulated, factor):
     measured, predicted = simulated["measured"].t_ready_s, simulated["predicted"].t_ready_s
     say(f"  prediction times {factor:g}: {predicted * factor * 1e9:.2f} ns against {measured * 1e9:.2f} ns")
     assert not agrees(measured, predicted * factor)
+
+
+# Table slice of the loop's devices
+@pytest.mark.parametrize("length_um, fingers", [(0.13, 4), (0.2, 7), (1.0, 128)])
+def test_slice_gives_the_table_lookup(device_tables, length_um, fingers):
+    tables = device_tables[gmid.DEVICE, CORNER]
+    lookup = gmid.Slice(tables, length_um, fingers)
+    points = np.random.default_rng(16).uniform([0.0, 0.0, 0.0], [1.2, 1.2, 1.0], (40, 3))
+    worst = 0.0
+    for name in ("id_a", "vdsat_v", "cjd_f", "cjs_f", "cgg_f"):
+        found = lookup(name, points[:, 0], points[:, 1], points[:, 2])
+        expected = np.array([tables.interpolate(vgs, vds, length_um, fingers, vsb)[name] for vgs, vds, vsb in points])
+        worst = max(worst, float(np.max(np.abs(found / expected - 1))))
+    say(f"slice at L {length_um:g} um, {fingers} fingers: worst relative difference {worst:.2e}")
+    assert worst <= 1e-12
+
+
+@pytest.mark.parametrize("length_um, fingers, words", [(0.12, 4, "L 0.12 um is outside"),
+                                                       (0.13, 129, "finger count 129 is outside")])
+def test_slice_outside_the_table_is_refused(device_tables, length_um, fingers, words):
+    with pytest.raises(ValueError, match=words):
+        gmid.Slice(device_tables[gmid.DEVICE, CORNER], length_um, fingers)
+
+
+# Replica loop
+def loop_circuit():
+    return replica.Circuit.from_record(spec.read_yaml(LOOP), LOOP)
+
+
+def corner_loop(device_tables, name=CORNER, circuit=None):
+    circuit = circuit or loop_circuit()
+    return circuit.model(device_tables[gmid.DEVICE, name], spec.corner(name))
+
+
+@pytest.fixture(scope="module")
+def settled_loop(device_tables):
+    loop, current = corner_loop(device_tables)
+    return loop, current, loop.settled()
+
+
+def test_loop_balances_its_nodes(settled_loop):
+    loop, current, state = settled_loop
+    circuit = loop.circuit
+    through_rlvl = (state.y_v - state.vb_v) / loop.rlvl_ohm
+    say(f"loop at {CORNER}: VB {state.vb_v:.5f} V, y {state.y_v:.5f} V, xb {state.xb_v:.5f} V; Mb {state.mb.id_a * 1e6:.3f} uA, "
+        f"Mbc {state.mbc.id_a * 1e6:.3f} uA, Rlvl {through_rlvl * 1e6:.3f} uA, Mbk {state.mbk.id_a * 1e9:.1f} nA")
+    assert current == pytest.approx(circuit.source_a - circuit.sink_a, rel=1e-12)
+    assert state.current_a == pytest.approx(current, rel=1e-6)
+    assert state.mb.id_a == pytest.approx(current, rel=1e-3)
+    assert state.mbc.id_a == pytest.approx(current, rel=1e-3)
+    assert state.mb.id_a + through_rlvl + state.mbk.id_a == pytest.approx(circuit.source_a, rel=1e-3)
+    assert state.mbc.vsb_v == pytest.approx(state.xb_v) and state.mbk.vsb_v == pytest.approx(state.vb_v)
+
+
+def test_loop_settled_on_a_window_is_the_whole_curve(settled_loop, device_tables):
+    loop, _, state = settled_loop
+    corner = spec.corner(CORNER)
+    windowed = startup.loop_settled(device_tables[gmid.DEVICE, CORNER], loop.circuit, corner.vdd_v, loop.rlvl_ohm)
+    say(f"settled VB {state.vb_v:.9f} V on the whole curve, {windowed.vb_v:.9f} V on the window")
+    assert windowed.vb_v == pytest.approx(state.vb_v, abs=1e-9)
+    assert windowed.y_v == pytest.approx(state.y_v, abs=1e-9)
+
+
+def test_loop_time_constants_by_hand(settled_loop):
+    loop, current, state = settled_loop
+    path = startup.StartupPath(current_a=current, cbyp_f=3.3e-12, rg_ohm=2.63e3, gate_f=3e-12)
+    constants = startup.time_constants(path, loop)
+    conductance, capacitance = loop.conductance(state.vb_v), loop.capacitance(state.vb_v)
+    say(f"loop: slope {conductance * 1e3:.4f} mS, capacitance beside Cbyp {capacitance * 1e15:.2f} fF; "
+        + ", ".join(f"{name} {value * 1e9:.4f} ns" for name, value in constants.items()))
+    assert constants["VB"] == pytest.approx((3.3e-12 + capacitance) / conductance, rel=1e-9)
+    assert constants["VB gates"] == pytest.approx(2 * 3e-12 / conductance, rel=1e-9)
+    assert constants["gate 1"] == pytest.approx(2.63e3 * 3e-12, rel=1e-12)
+
+
+def test_loop_refuses_a_sink_of_the_source(device_tables):
+    circuit = loop_circuit()
+    fake = SimpleNamespace(mb=circuit.mb, mbc=circuit.mbc, mbk=circuit.mbk, source_a=50e-6, sink_a=50e-6)
+    with pytest.raises(ValueError, match="must be less than the source"):
+        startup.Loop(device_tables[gmid.DEVICE, CORNER], fake, 1.08, 8840.0)
+
+
+def test_loop_refuses_another_finger_width(device_tables):
+    circuit = loop_circuit()
+    wide = replace(circuit, mbk=replica.Device("sg13_lv_nmos", 0.13, 3.0, 1))
+    with pytest.raises(ValueError, match="fingers of 3 um"):
+        corner_loop(device_tables, circuit=wide)
+
+
+# Rise times
+def test_rise_times_of_a_ramp():
+    time_s = np.linspace(0.0, 10e-9, 11)
+    times = startup.rise_times(time_s, time_s / 10e-9, 1.0)
+    say(f"ramp: {times}")
+    assert times[0.5] == pytest.approx(5e-9, rel=1e-12)
+    assert times[0.9] == pytest.approx(9e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("top, reaches", [(0.8999, False), (0.9001, True)])
+def test_rise_times_level_edge(top, reaches):
+    time_s = np.linspace(0.0, 10e-9, 101)
+    values = np.minimum(time_s / 10e-9, top)
+    say(f"waveform topping at {top} of its settled value, reaches 90 %: {reaches}")
+    if reaches:
+        assert startup.rise_times(time_s, values, 1.0)[0.9] == pytest.approx(9e-9, rel=1e-9)
+    else:
+        with pytest.raises(ValueError, match="never reaches 90%"):
+            startup.rise_times(time_s, values, 1.0)
+
+
+@pytest.mark.parametrize("time_s, values, settled, words", [
+    ([0.0, 1.0, 2.0], [0.6, 0.8, 1.0], 1.0, "already at 50%"),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 1.0, "not a number"),
+    ([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], 1.0, "does not rise"),
+    ([0.0, 1.0], [0.0, 0.5, 1.0], 1.0, "matching time and value arrays"),
+    ([0.0], [0.0], 1.0, "at least 2 points"),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.0, "must be positive"),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], None, "is missing"),
+])
+def test_rise_times_refuse_a_bad_waveform(time_s, values, settled, words):
+    with pytest.raises(ValueError, match=words):
+        startup.rise_times(time_s, values, settled)
+
+
+# Transient outputs
+def test_transient_times_of_an_exponential():
+    rows = replica.tran_rows(100e-9, 0.5e-9)
+    time_s, waveforms = replica.read_tran(CASES / "replica" / "tran_good.txt", rows)
+    times = replica.startup_times(time_s, waveforms)
+    say(f"5 ns exponential: {times['vb']}")
+    assert times["vb"][0.5] == pytest.approx(5e-9 * math.log(2), rel=1e-2)
+    assert times["vb"][0.9] == pytest.approx(5e-9 * math.log(10), rel=1e-2)
+
+
+@pytest.mark.parametrize("case, words", [("tran_short.txt", "not across EN"), ("tran_garbled.txt", "is not a number"),
+                                         ("tran_time_back.txt", "does not rise")])
+def test_transient_output_is_refused(case, words):
+    with pytest.raises(InputError, match=words) as caught:
+        replica.read_tran(CASES / "replica" / case)
+    say(f"  {case}: {caught.value}")
+
+
+@pytest.mark.parametrize("drift, settled", [(0.00099, True), (0.00101, False)])
+def test_settled_value_drift(drift, settled):
+    time_s = np.linspace(0.0, 100e-9, 1001)
+    values = np.where(time_s < 80e-9, 0.5, 0.5 * (1 + drift * (time_s - 80e-9) / 20e-9))
+    say(f"waveform moving by {drift:.3%} over the last 20 ns, settled: {settled}")
+    if settled:
+        assert replica.settled_value(time_s, values) == pytest.approx(0.5 * (1 + drift))
+    else:
+        with pytest.raises(ValueError, match="still moves"):
+            replica.settled_value(time_s, values)
+
+
+# Loop, VB and both gates at ss_hot against ngspice
+def agrees_within(measured_s, predicted_s):
+    return abs(predicted_s / measured_s - 1) <= RISE_TOLERANCE
+
+
+@pytest.fixture(scope="module")
+def loop_startup(device_tables, tmp_path_factory):
+    corner = spec.corner(CORNER)
+    data = spec.read_yaml(OLD_RECORD)
+    devices, network = data["devices"], data["network"]
+    m1 = devices["M1"]
+    circuit = loop_circuit()
+    tables = device_tables[gmid.DEVICE, CORNER]
+
+    # Take M1's drain from the half's operating point under the loop
+    say(f"simulating one half under the case loop at {CORNER}")
+    drain = replica.operating_points(devices, circuit, tmp_path_factory.mktemp("loop_op"), corners=(CORNER,))[CORNER].drain_v
+
+    # Elements at the corner
+    mim, rppd = kit.mim_factor(corner.cap), kit.rppd_factor(corner.res)
+    elements = network["elements"]
+    gate = replica.Gate(rg_ohm=elements["rg_ohm"] * rppd, cc_f=elements["cc_f"] * mim, cex_f=elements["cex_f"] * mim,
+                        cgnet_f=network["estimates"]["cgnet_f"])
+    cbyp = elements["cbyp_f"] * mim
+
+    # Transient
+    stop = replica.EN_S + LOOP_SPAN_S
+    rows = replica.tran_rows(stop)
+    deck = replica.render_tran(corner, circuit, m1, drain, gate, cbyp, stop)
+    folder = tmp_path_factory.mktemp("loop_tran")
+    began = time.perf_counter()
+    _, warnings = ngspice.run(folder, "loop_tran.sp", deck, replica.TRAN_OUTPUT, replica.TRAN_HEADER, rows)
+    for warning in warnings:
+        say(f"  ngspice: {warning}")
+    say(f"  transient: {time.perf_counter() - began:.1f} s")
+    time_s, waveforms = replica.read_tran(folder / replica.TRAN_OUTPUT, rows)
+    measured = replica.startup_times(time_s, waveforms)
+
+    # Model
+    began = time.perf_counter()
+    loop, current = circuit.model(tables, corner)
+    vb = loop.settled_v(current)
+    m1_point = tables.at(vb, drain, m1["l_um"], m1["fingers"])
+    path = startup.StartupPath(current, cbyp, gate.rg_ohm, startup.gate_capacitance(gate, m1_point))
+    waves = startup.integrate(path, loop, span_s=LOOP_SPAN_S)
+    predicted = {"vb": startup.rise_times(waves.time_s, waves.vb_v, waves.settled_vb_v),
+                 "gate": startup.rise_times(waves.time_s, waves.vg_v, waves.settled_vb_v)}
+    say(f"  model: {time.perf_counter() - began:.1f} s")
+    return {"deck": deck, "drain": drain, "path": path, "loop": loop, "waveforms": waveforms, "measured": measured,
+            "predicted": predicted, "settled_vb": waves.settled_vb_v, "y_peak": float(np.max(waveforms["y"]))}
+
+
+def test_loop_deck_takes_the_model_values(loop_startup):
+    deck, path = loop_startup["deck"], loop_startup["path"]
+    assert f"RG2 vb g2 {path.rg_ohm:.9g}\n" in deck
+    assert "set num_threads=1\n" in deck
+    assert not any(" m=" in line for line in deck.splitlines())
+
+
+def test_loop_startup_matches_ngspice(loop_startup):
+    measured, predicted = loop_startup["measured"], loop_startup["predicted"]
+    waveforms, loop = loop_startup["waveforms"], loop_startup["loop"]
+    say(f"  M1's drain {loop_startup['drain']:.4f} V; settled VB: ngspice {waveforms['vb'][-1]:.5f} V, "
+        f"model {loop_startup['settled_vb']:.5f} V; y peaks at {loop_startup['y_peak']:.4f} V in ngspice")
+    say("  time constants: " + ", ".join(f"{name} {value * 1e9:.3f} ns"
+                                         for name, value in startup.time_constants(loop_startup["path"], loop).items()))
+    failures = []
+    for node, model in (("vb", "vb"), ("g1", "gate"), ("g2", "gate")):
+        for fraction in startup.RISE_FRACTIONS:
+            found, expected = measured[node][fraction], predicted[model][fraction]
+            say(f"  {node} to {fraction:.0%}: ngspice {found * 1e9:.2f} ns, model {expected * 1e9:.2f} ns "
+                f"({expected / found - 1:+.1%})")
+            if not agrees_within(found, expected):
+                failures.append(f"{node} at {fraction:.0%}")
+    assert not failures, f"the start-up model misses ngspice by more than {RISE_TOLERANCE:.0%} at {', '.join(failures)}"
+
+
+@pytest.mark.parametrize("factor", [0.8, 1.25])
+def test_loop_comparison_catches_a_wrong_prediction(loop_startup, factor):
+    measured, predicted = loop_startup["measured"], loop_startup["predicted"]
+    for node, model in (("vb", "vb"), ("g1", "gate")):
+        for fraction in startup.RISE_FRACTIONS:
+            scaled = predicted[model][fraction] * factor
+            say(f"  {node} to {fraction:.0%} times {factor:g}: {scaled * 1e9:.2f} ns against "
+                f"{measured[node][fraction] * 1e9:.2f} ns")
+            assert not agrees_within(measured[node][fraction], scaled)

@@ -2,8 +2,9 @@
 
 import argparse
 import sys
+import traceback
 
-from . import gmid, invariants
+from . import gmid, halfcheck, invariants
 from .errors import InputError
 
 
@@ -23,6 +24,28 @@ def check(args):
     return 0
 
 
+def check_half(args):
+    print(f"checking one half of {args.record} in ngspice against the equation core", flush=True)
+    try:
+        results = halfcheck.check(args.record, args.tables, args.runs, args.without)
+        missed = halfcheck.report(results)
+    except (InputError, ValueError, ArithmeticError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 2
+    except Exception:
+        # Exit with 2, not Python's 1, because 1 says that a figure missed
+        traceback.print_exc()
+        print("error: the half check crashed", file=sys.stderr, flush=True)
+        return 2
+    if missed:
+        names = "; ".join(f"{corner} {difference.figure} ({difference.difference_db:+.2f} dB against "
+                          f"{difference.tolerance_db:g} dB)" for corner, difference in missed)
+        print(f"refused: {len(missed)} figures miss: {names}", file=sys.stderr, flush=True)
+        return 1
+    print(f"accepted: every figure holds at {len(results)} corners", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yucsize", description="yucsize sizing tool.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,6 +53,13 @@ def main(argv=None):
     checker.add_argument("record", help="sizing record, for example design/uwb_lna/sizing.yaml")
     checker.add_argument("--tables", default=str(gmid.BUILD), help="folder of the device tables")
     checker.set_defaults(run=check)
+    halves = commands.add_parser("halfcheck", help="hold one half of a record in ngspice against the equation core")
+    halves.add_argument("record", help="sizing record, for example design/uwb_lna/sizing.yaml")
+    halves.add_argument("--tables", default=str(gmid.BUILD), help="folder of the device tables")
+    halves.add_argument("--runs", default=str(halfcheck.RUNS), help="folder of the run folders, one per corner")
+    halves.add_argument("--without", action="append", default=[], metavar="PART",
+                        help="a part to take out of the prediction, for example junctions; may be repeated")
+    halves.set_defaults(run=check_half)
     args = parser.parse_args(argv)
     return args.run(args)
 

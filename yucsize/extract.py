@@ -329,6 +329,18 @@ def run_kpex(kpex, gds, cell_name, run_dir):
     return netlist, Path(tables[0]), record.get("kpex_version") or "of unknown version"
 
 
+def joined_lines(text):
+    """The statement lines of a SPICE netlist, each with its first line number, continuations joined."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+        elif stripped and not stripped.startswith("*"):
+            lines.append((number, stripped))
+    return lines
+
+
 def read_netlist(path):
     """The subcircuit of a klayout-pex 2.5D netlist: ports, device lines and capacitors by number."""
     path = Path(path)
@@ -339,14 +351,7 @@ def read_netlist(path):
     except OSError as error:
         raise InputError(path, f"cannot be read ({error.strerror})") from None
 
-    # Join continuation lines
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-        elif stripped and not stripped.startswith("*"):
-            lines.append((number, stripped))
+    lines = joined_lines(text)
 
     netlist = None
     ended = False

@@ -23,6 +23,8 @@ from .errors import InputError
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = spec.ROOT / "build" / "gmid"
 INDEX = BUILD / "index.json"
+AXES = ("vgs_v", "vds_v", "length_um", "fingers", "vsb_v")
+AXIS_NAMES = ("VGS", "VDS", "L", "fingers", "VSB")
 
 # Devices with the sign of their gate and drain voltages
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
@@ -36,6 +38,9 @@ VDS_STOP_V = 1.2
 VDS_STEP_V = 0.05
 LENGTHS_UM = (0.13, 0.18, 0.26, 0.5, 1.0)
 FINGER_COUNTS = (1, 4, 16, 64, 128)
+
+# Source-bulk voltages, magnitudes; the cascode's source sits at M1's drain
+VSB_V = {"sg13_lv_nmos": (0.0, 0.25, 0.5, 0.75, 1.0), "sg13_lv_pmos": (0.0, 0.5)}
 VGS_POINTS = round(VGS_STOP_V / VGS_STEP_V) + 1
 VDS_POINTS = round(VDS_STOP_V / VDS_STEP_V) + 1
 OUTPUT = "sweep.txt"
@@ -59,6 +64,10 @@ QUANTITIES = {
     "sid": "sid_a2_hz",
     "sig": "sig_a2_hz",
     "cigid": "cigid",
+    "cjd": "cjd_f",
+    "cjs": "cjs_f",
+    "cbd": "cbd_f",
+    "cbs": "cbs_f",
 }
 MAGNITUDES = ("id_a", "vdsat_v")
 SIG_HZ = 1e3
@@ -111,7 +120,9 @@ class Point:
     """A device at one bias, interpolated from its table, in SI units and magnitudes.
 
     The capacitances are the model's intrinsic ones with the overlaps kept apart,
-    and sig is the gate noise density at 1 kHz, as PSP reports it.
+    cjd and cjs are the drain and source junctions to the bulk, cbd and cbs the
+    intrinsic bulk charge's share on the drain and source, and sig is the gate noise
+    density at 1 kHz, as PSP reports it.
     """
 
     device: str
@@ -134,7 +145,12 @@ class Point:
     sid_a2_hz: float
     sig_a2_hz: float
     cigid: float
+    cjd_f: float
+    cjs_f: float
+    cbd_f: float
+    cbs_f: float
     gdo_s: float
+    vsb_v: float = 0.0
 
     @property
     def w_um(self):
@@ -151,6 +167,16 @@ class Point:
     @property
     def cgd_total_f(self):
         return self.cgd_f + self.cgdol_f
+
+    @property
+    def cdb_total_f(self):
+        """Drain to bulk, junction and intrinsic."""
+        return self.cjd_f + self.cbd_f
+
+    @property
+    def csb_total_f(self):
+        """Source to bulk, junction and intrinsic."""
+        return self.cjs_f + self.cbs_f
 
     @property
     def cgg_total_f(self):
@@ -176,8 +202,8 @@ class Point:
         return self.sig_a2_hz * (frequency_hz / SIG_HZ) ** 2
 
 
-def render_deck(device, corner, length_um):
-    """The sweep deck of one device type at one corner and length."""
+def render_deck(device, corner, length_um, vsb_v=0.0):
+    """The sweep deck of one device type at one corner, length and source-bulk voltage."""
     polarity = DEVICES[device]
     instances = [{"index": index, "fingers": fingers, "w_um": f"{fingers * FINGER_W_UM:g}"}
                  for index, fingers in enumerate(FINGER_COUNTS, 1)]
@@ -188,6 +214,7 @@ def render_deck(device, corner, length_um):
         mos=corner.mos,
         temp_c=f"{corner.temp_c:g}",
         length_um=f"{length_um:g}",
+        vbs_v=f"{-polarity * vsb_v + 0.0:g}",
         instances=instances,
         saves=saves(device),
         vgs_stop_v=f"{polarity * VGS_STOP_V:g}",
@@ -200,6 +227,11 @@ def render_deck(device, corner, length_um):
 
 def saves(device):
     return [f"@n.xm{index}.n{device}[{name}]" for index in range(1, len(FINGER_COUNTS) + 1) for name in QUANTITIES]
+
+
+def vsb_values(device):
+    """The source-bulk voltages swept for a device; one at zero for a device of no table."""
+    return VSB_V.get(device, (0.0,))
 
 
 def header(device):
@@ -231,12 +263,12 @@ def parse_sweep(device, data, path):
     return arrays
 
 
-def sweep_length(device, corner_name, length_um, folder):
-    """Run one length of one device at one corner and return its arrays."""
+def sweep_length(device, corner_name, length_um, folder, vsb_v=0.0):
+    """Run one length at one source-bulk voltage of one device at one corner and return its arrays."""
     corner = spec.corner(corner_name)
     folder = Path(folder)
-    deck = render_deck(device, corner, length_um)
-    data, warnings = ngspice.run(folder, f"gmid_{device}_{corner.name}_l{length_um:g}.sp", deck, OUTPUT,
+    deck = render_deck(device, corner, length_um, vsb_v)
+    data, warnings = ngspice.run(folder, f"gmid_{device}_{corner.name}_l{length_um:g}_vsb{vsb_v:g}.sp", deck, OUTPUT,
                                  header(device), VGS_POINTS * VDS_POINTS)
     arrays = parse_sweep(device, data, folder / OUTPUT)
 
@@ -250,7 +282,10 @@ def table_path(device, corner_name, folder=BUILD):
 
 
 def write_tables(device, corner, per_length, path):
-    """Stack the lengths and store one device at one corner through a temporary name."""
+    """Stack the lengths and source-bulk voltages and store one device at one corner through a temporary name.
+
+    per_length holds, for each length, the arrays of each source-bulk voltage.
+    """
     meta = {
         "device": device,
         "corner": corner.name,
@@ -260,7 +295,8 @@ def write_tables(device, corner, per_length, path):
         "generator": "python -m yucsize.gmid (yucsize/gmid.py)",
         "quantities": list(QUANTITIES.values()),
     }
-    stacked = {name: np.stack([arrays[name] for arrays in per_length], axis=2) for name in QUANTITIES.values()}
+    stacked = {name: np.stack([np.stack([arrays[name] for arrays in per_vsb], axis=-1) for per_vsb in per_length],
+                              axis=2) for name in QUANTITIES.values()}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".tmp")
@@ -273,6 +309,7 @@ def write_tables(device, corner, per_length, path):
                 vds_v=grid_values(VDS_STOP_V, VDS_POINTS),
                 length_um=np.array(LENGTHS_UM),
                 fingers=np.array(FINGER_COUNTS, dtype=float),
+                vsb_v=np.array(vsb_values(device)),
                 **{name: values.astype(np.float64) for name, values in stacked.items()},
             )
         os.replace(temporary, path)
@@ -282,8 +319,8 @@ def write_tables(device, corner, per_length, path):
 
 
 def _run_job(job):
-    device, corner_name, length_um, folder = job
-    return sweep_length(device, corner_name, length_um, folder)
+    device, corner_name, length_um, vsb_v, folder = job
+    return sweep_length(device, corner_name, length_um, folder, vsb_v)
 
 
 def workers():
@@ -302,8 +339,8 @@ def sweep(devices=tuple(DEVICES), corners=None, folder=BUILD, jobs=None):
     corners = corner_names() if corners is None else corners
     for corner_name in corners:
         spec.corner(corner_name)
-    plan = [(device, corner_name, length_um, folder / f"run_{device}_{corner_name}_l{length_um:g}")
-            for device in devices for corner_name in corners for length_um in LENGTHS_UM]
+    plan = [(device, corner_name, length_um, vsb_v, folder / f"run_{device}_{corner_name}_l{length_um:g}_vsb{vsb_v:g}")
+            for device in devices for corner_name in corners for length_um in LENGTHS_UM for vsb_v in vsb_values(device)]
     jobs = jobs or min(workers(), len(plan))
     print(f"sweeping {len(plan)} decks on {jobs} worker(s)", flush=True)
 
@@ -311,17 +348,18 @@ def sweep(devices=tuple(DEVICES), corners=None, folder=BUILD, jobs=None):
     results = {}
     with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn")) if jobs > 1 else nullcontext() as pool:
         for job, (arrays, warnings) in zip(plan, pool.map(_run_job, plan) if pool else map(_run_job, plan)):
-            device, corner_name, length_um, _ = job
-            results[device, corner_name, length_um] = arrays
+            device, corner_name, length_um, vsb_v, _ = job
+            results[device, corner_name, length_um, vsb_v] = arrays
             for warning in warnings:
                 print(f"ngspice: {warning}", flush=True)
-            print(f"  {device} {corner_name} L {length_um:g} um done", flush=True)
+            print(f"  {device} {corner_name} L {length_um:g} um VSB {vsb_v:g} V done", flush=True)
 
     # Store one file for each device and corner, then the index
     paths = []
     for device in devices:
         for corner_name in corners:
-            per_length = [results[device, corner_name, length_um] for length_um in LENGTHS_UM]
+            per_length = [[results[device, corner_name, length_um, vsb_v] for vsb_v in vsb_values(device)]
+                          for length_um in LENGTHS_UM]
             paths.append(write_tables(device, spec.corner(corner_name), per_length, table_path(device, corner_name, folder)))
     write_index(paths, folder / INDEX.name)
     return paths
@@ -346,7 +384,7 @@ class Tables:
         try:
             with np.load(self.path, allow_pickle=False) as stored:
                 self.meta = json.loads(str(stored["meta"]))
-                self.axes = tuple(np.array(stored[axis], dtype=float) for axis in ("vgs_v", "vds_v", "length_um", "fingers"))
+                self.axes = tuple(np.array(stored[axis], dtype=float) for axis in AXES)
                 self.values = {name: np.array(stored[name], dtype=float) for name in QUANTITIES.values()}
         except FileNotFoundError:
             raise InputError(self.path, "is missing; run the sweep first (make sweep)") from None
@@ -355,7 +393,7 @@ class Tables:
 
         # Check shapes and values
         shape = tuple(len(axis) for axis in self.axes)
-        for axis, name in zip(self.axes, ("VGS", "VDS", "L", "fingers")):
+        for axis, name in zip(self.axes, AXIS_NAMES):
             if len(axis) < 2 or np.any(np.diff(axis) <= 0):
                 raise InputError(self.path, f"its {name} axis does not rise")
         for name, values in self.values.items():
@@ -374,49 +412,142 @@ class Tables:
         stacked = np.stack([self.values[name] for name in QUANTITIES.values()], axis=-1)
         self._lookup = RegularGridInterpolator(self.axes, stacked, method="linear", bounds_error=True)
 
-    def inside(self, vgs_v, vds_v, length_um, fingers):
+    def inside(self, vgs_v, vds_v, length_um, fingers, vsb_v=0.0):
         """Refuse a point outside the table, naming the axis."""
-        for value, axis, name, unit in zip((vgs_v, vds_v, length_um, fingers), self.axes,
-                                           ("VGS", "VDS", "L", "finger count"), (" V", " V", " um", "")):
+        for value, axis, name, unit in zip((vgs_v, vds_v, length_um, fingers, vsb_v), self.axes,
+                                           ("VGS", "VDS", "L", "finger count", "VSB"), (" V", " V", " um", "", " V")):
             if not math.isfinite(value) or not axis[0] <= value <= axis[-1]:
                 raise ValueError(f"{name} {value:g}{unit} is outside the {self.device} table at {self.corner} "
                                  f"({axis[0]:g} to {axis[-1]:g}{unit}); the table is never extrapolated")
 
-    def interpolate(self, vgs_v, vds_v, length_um, fingers):
-        self.inside(vgs_v, vds_v, length_um, fingers)
-        return dict(zip(QUANTITIES.values(), self._lookup([vgs_v, vds_v, length_um, fingers])[0]))
+    def interpolate(self, vgs_v, vds_v, length_um, fingers, vsb_v=0.0):
+        self.inside(vgs_v, vds_v, length_um, fingers, vsb_v)
+        return dict(zip(QUANTITIES.values(), self._lookup([vgs_v, vds_v, length_um, fingers, vsb_v])[0]))
 
-    def at(self, vgs_v, vds_v, length_um, fingers):
-        """The device at one bias, with gdo taken at VDS = 0 and the same VGS."""
-        values = self.interpolate(vgs_v, vds_v, length_um, fingers)
-        gdo = self.interpolate(vgs_v, 0.0, length_um, fingers)["gds_s"]
+    def at(self, vgs_v, vds_v, length_um, fingers, vsb_v=0.0):
+        """The device at one bias, with gdo taken at VDS = 0 and the same VGS and VSB."""
+        values = self.interpolate(vgs_v, vds_v, length_um, fingers, vsb_v)
+        gdo = self.interpolate(vgs_v, 0.0, length_um, fingers, vsb_v)["gds_s"]
         return Point(device=self.device, corner=self.corner, temp_c=self.temp_c, vgs_v=float(vgs_v),
                      vds_v=float(vds_v), length_um=float(length_um), fingers=int(fingers),
-                     finger_w_um=self.finger_w_um, gdo_s=float(gdo), **{name: float(value) for name, value in values.items()})
+                     finger_w_um=self.finger_w_um, gdo_s=float(gdo), vsb_v=float(vsb_v),
+                     **{name: float(value) for name, value in values.items()})
 
-    def vgs_for(self, id_a, vds_v, length_um, fingers):
+    def vgs_for(self, id_a, vds_v, length_um, fingers, vsb_v=0.0):
         """The VGS at which the table carries a drain current, refusing one outside the swept range."""
         vgs = self.axes[0]
-        low, high = (self.interpolate(value, vds_v, length_um, fingers)["id_a"] for value in (vgs[0], vgs[-1]))
+        low, high = (self.interpolate(value, vds_v, length_um, fingers, vsb_v)["id_a"] for value in (vgs[0], vgs[-1]))
         if not (math.isfinite(id_a) and low < id_a < high):
             raise ValueError(f"drain current {id_a:g} A lies outside the {self.device} table at {self.corner} "
-                             f"({low:.4g} to {high:.4g} A at VDS {vds_v:g} V)")
-        return brentq(lambda value: self.interpolate(value, vds_v, length_um, fingers)["id_a"] - id_a,
+                             f"({low:.4g} to {high:.4g} A at VDS {vds_v:g} V, VSB {vsb_v:g} V)")
+        return brentq(lambda value: self.interpolate(value, vds_v, length_um, fingers, vsb_v)["id_a"] - id_a,
                       vgs[0], vgs[-1], xtol=1e-9)
 
-    def curve(self, vds_v=VDS_V, length_um=LENGTH_UM, fingers=FINGERS):
-        """The VGS curve at a drain voltage, length and finger count that lie on the grid."""
+    def curve(self, vds_v=VDS_V, length_um=LENGTH_UM, fingers=FINGERS, vsb_v=0.0):
+        """The VGS curve at a drain voltage, length, finger count and VSB that lie on the grid."""
         positions = []
-        for value, axis, name in zip((vds_v, length_um, fingers), self.axes[1:], ("VDS", "L", "finger count")):
+        for value, axis, name in zip((vds_v, length_um, fingers, vsb_v), self.axes[1:],
+                                     ("VDS", "L", "finger count", "VSB")):
             matches = np.flatnonzero(np.isclose(axis, value, rtol=0, atol=1e-9))
             if len(matches) != 1:
                 raise ValueError(f"{name} {value:g} is not a point of the {self.device} table's grid")
             positions.append(int(matches[0]))
-        vds_index, length_index, finger_index = positions
-        select = (slice(None), vds_index, length_index, finger_index)
+        vds_index, length_index, finger_index, vsb_index = positions
+        select = (slice(None), vds_index, length_index, finger_index, vsb_index)
         return Table(corner=self.corner, temp_c=self.temp_c, vds_v=float(vds_v), length_um=float(length_um),
                      finger_w_um=self.finger_w_um, fingers=int(fingers), vgs_v=self.axes[0],
                      id_a=self.values["id_a"][select], gm_s=self.values["gm_s"][select], path=self.path)
+
+
+def locate(axis, values):
+    """The lower grid index and the weight of the upper one for each value on a rising axis."""
+    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
+
+
+class Slice:
+    """One device's table at a fixed length and finger count, over VGS, VDS and VSB, for arrays of points.
+
+    Linear interpolation is separable, so folding the length and finger axes first
+    gives what Tables.interpolate gives, at a fraction of its cost per point.
+    """
+
+    def __init__(self, tables, length_um, fingers, names=tuple(QUANTITIES.values())):
+        axes = tables.axes
+        tables.inside(axes[0][0], axes[1][0], length_um, fingers, axes[4][0])
+        self.tables = tables
+        self.length_um = float(length_um)
+        self.fingers = int(fingers)
+        self.axes = (axes[0], axes[1], axes[4])
+        self.values = {}
+        for name in names:
+            if name not in tables.values:
+                raise ValueError(f"the table {tables.path} holds no {name}; sweep it again (make sweep)")
+            values = tables.values[name]
+            for axis, value in ((axes[2], self.length_um), (axes[3], float(fingers))):
+                index, weight = locate(axis, np.array([value]))
+                values = ((1 - weight[0]) * np.take(values, index[0], axis=2)
+                          + weight[0] * np.take(values, index[0] + 1, axis=2))
+            self.values[name] = np.ascontiguousarray(values)
+
+        # Flat offsets of the eight corners of a grid cell
+        sizes = [len(axis) for axis in self.axes]
+        self.strides = (sizes[1] * sizes[2], sizes[2], 1)
+        self.offsets = [first * self.strides[0] + second * self.strides[1] + third
+                        for first in (0, 1) for second in (0, 1) for third in (0, 1)]
+
+    def inside(self, vgs_v, vds_v, vsb_v):
+        """Whether each point lies on the table."""
+        mask = True
+        for axis, value in zip(self.axes, (vgs_v, vds_v, vsb_v)):
+            mask = mask & (np.asarray(value) >= axis[0]) & (np.asarray(value) <= axis[-1])
+        return mask
+
+    def __call__(self, name, vgs_v, vds_v, vsb_v):
+        """A quantity at arrays of points, each clipped onto the table; inside() tells which were on it."""
+        shape = np.broadcast(vgs_v, vds_v, vsb_v).shape
+        flat, weights = 0, []
+        for axis, stride, value in zip(self.axes, self.strides, (vgs_v, vds_v, vsb_v)):
+            value = np.minimum(np.maximum(np.broadcast_to(np.asarray(value, dtype=float), shape), axis[0]), axis[-1])
+            index, weight = locate(axis, value)
+            flat = flat + index * stride
+            weights.append(weight)
+        first, second, third = weights
+        values = self.values[name].ravel()
+        result = np.zeros(shape)
+        for offset, share in zip(self.offsets, (
+                (1 - first) * (1 - second) * (1 - third), (1 - first) * (1 - second) * third,
+                (1 - first) * second * (1 - third), (1 - first) * second * third,
+                first * (1 - second) * (1 - third), first * (1 - second) * third,
+                first * second * (1 - third), first * second * third)):
+            result += share * values[flat + offset]
+        return result
+
+    def refuse_outside(self, vgs_v, vds_v, vsb_v):
+        if not np.all(self.inside(vgs_v, vds_v, vsb_v)):
+            raise ValueError(f"VGS {vgs_v!r} V, VDS {vds_v!r} V or VSB {vsb_v!r} V is outside the {self.tables.device} "
+                             f"table at {self.tables.corner}; the table is never extrapolated")
+
+    def vgs_for(self, id_a, vds_v, vsb_v=0.0):
+        """The VGS at which the slice carries a drain current, as Tables.vgs_for finds it."""
+        self.refuse_outside(self.axes[0][0], vds_v, vsb_v)
+        currents = self("id_a", self.axes[0], vds_v, vsb_v)
+        if not (math.isfinite(id_a) and currents[0] < id_a < currents[-1]):
+            raise ValueError(f"drain current {id_a:g} A lies outside the {self.tables.device} table at "
+                             f"{self.tables.corner} ({currents[0]:.4g} to {currents[-1]:.4g} A at VDS {vds_v:g} V, "
+                             f"VSB {vsb_v:g} V)")
+        above = int(np.argmax(currents > id_a))
+        low, high = currents[above - 1], currents[above]
+        return float(self.axes[0][above - 1] + (id_a - low) / (high - low) * (self.axes[0][above] - self.axes[0][above - 1]))
+
+    def at(self, vgs_v, vds_v, vsb_v=0.0):
+        """The device at one bias as Tables.at gives it."""
+        self.refuse_outside(vgs_v, vds_v, vsb_v)
+        values = {name: float(self(name, vgs_v, vds_v, vsb_v)) for name in self.values}
+        gdo = float(self("gds_s", vgs_v, 0.0, vsb_v))
+        return Point(device=self.tables.device, corner=self.tables.corner, temp_c=self.tables.temp_c,
+                     vgs_v=float(vgs_v), vds_v=float(vds_v), length_um=self.length_um, fingers=self.fingers,
+                     finger_w_um=self.tables.finger_w_um, gdo_s=gdo, vsb_v=float(vsb_v), **values)
 
 
 def diode(tables, id_a, length_um, fingers):

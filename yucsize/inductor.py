@@ -547,7 +547,9 @@ HEADER = """\
 *   TopMetal1 RPSQ, VIA TopVia2 RPV). Its DC part scales with
 *   topmetal_rsh_factor x (1 + 3800 ppm/K (T - 27 C)), the TopMetal2
 *   temperature coefficient of the kit's process specification (Section
-*   2.13), and its skin part with the square root of that factor. The skin
+*   2.13), and its skin part with the square root of that factor, written
+*   as a tc1 and tc2 pair (its series to second order), because ngspice makes
+*   an element whose value reads the temperature a B source without noise. The skin
 *   part is a parallel R-L section per metal, fitted at 3.1 and 5 GHz to a
 *   strip whose current flows within one skin depth of both broad faces.
 * - The inductance is the modified Wheeler expression for an octagonal spiral
@@ -585,15 +587,19 @@ def model_text():
     space = Spice()
     w, s, d, n = Text("wu"), Text("su"), Text("du"), Text("nr_r")
     formulas(w, s, d, n, space)
-    scale = "topmetal_rsh_factor*(1+3.8e-3*(temper-27))"
+    # Scale with tc1 and tc2 rather than temper, since ngspice turns an element whose value reads temper
+    # into a B source, which makes no noise. The skin part's tc pair is the square root's series to second order.
+    tc = kit.TOPMETAL2_TC1
+    dc = f"tc1={tc:g}"
+    skin = f"tc1={tc / 2:g} tc2={-tc * tc / 8:g}"
     params = "w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 oxide=1"
     body = [".param wu={w*1e6} su={s*1e6} du={d*1e6}", *space.lines,
-            f"Rdc LA n1 r={{(rdc2+rdc1+rdc_via)*{scale}}}",
+            f"Rdc LA n1 r={{(rdc2+rdc1+rdc_via)*topmetal_rsh_factor}} {dc}",
             "Lmain n1 n2 {l_main}",
-            f"Rskin2 n2 n3 r={{rskin2*sqrt({scale})}}",
-            f"Lskin2 n2 n3 {{lskin2*sqrt({scale})}}",
-            f"Rskin1 n3 LB r={{max(rskin1,1e-9)*sqrt({scale})}}",
-            f"Lskin1 n3 LB {{max(lskin1,1e-21)*sqrt({scale})}}",
+            f"Rskin2 n2 n3 r={{rskin2*sqrt(topmetal_rsh_factor)}} {skin}",
+            f"Lskin2 n2 n3 {{lskin2*sqrt(topmetal_rsh_factor)}} {skin}",
+            f"Rskin1 n3 LB r={{max(rskin1,1e-9)*sqrt(topmetal_rsh_factor)}} {skin}",
+            f"Lskin1 n3 LB {{max(lskin1,1e-21)*sqrt(topmetal_rsh_factor)}} {skin}",
             "Cs LA LB {max(cs,1e-21)}"]
     lines = [f".subckt inductor2 LA LB SUB {params}", *body,
              "Coxa LA nsub {max(oxide*cox/2,1e-21)}",

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import block, gmid, record, spec
+from . import block, gmid, passives, record, spec
 from .equations import half, match
 from .equations.noise import REFERENCE_K, equation7
 
@@ -83,7 +83,8 @@ def nf_reduction(halves, frequency_hz):
     for item in halves:
         point = item.m1
         ct = point.cgs_total_f + item.elements.cex_f
-        elements = replace(item.elements, ls_h=item.elements.rs_ohm * ct / point.gm_s)
+        # Take the spirals as plain L, since Equation 7 knows no spiral capacitance
+        elements = replace(item.elements, spirals=None, ls_h=item.elements.rs_ohm * ct / point.gm_s)
         model = half.HalfCircuit(elements, point, item.m2, without=REDUCED, correlation=NF_CORRELATION,
                                  device_temp_k=REFERENCE_K)
         factor, _ = model.minimized_factor(frequency_hz)
@@ -100,6 +101,15 @@ def nf_reduction(halves, frequency_hz):
                   f"tolerance {NF_TOLERANCE:.0%})")
 
 
+def supply(currents_ma, allotment_ma, target_ma=passives.SUPPLY_TARGET_MA):
+    """Both halves and the bias allotment within the supply target at every corner."""
+    totals, past = passives.budget(currents_ma, allotment_ma, target_ma)
+    corner = max(totals, key=totals.get)
+    return Result("supply current within its target", bool(past),
+                  f"2 x {currents_ma[corner]:.4g} mA + {allotment_ma:.4g} mA = {totals[corner]:.4g} mA at {corner}, "
+                  f"target {target_ma:g} mA")
+
+
 def check(path, folder=gmid.BUILD, corners=None):
     """Every invariant of a sizing record; an unreadable record or table raises InputError."""
     path = Path(path)
@@ -112,7 +122,9 @@ def check(path, folder=gmid.BUILD, corners=None):
     halves = [block.half(data, name, path, folder, values) for name in names]
     tt = halves[names.index("tt")]
     grid = half.band_grid(half.band())
+    allotment = float(specification["current"]["bias_max_ma"])
     return [
+        supply(record.half_currents(data, path, names), allotment),
         omega_t_ls(tt),
         re_zin(halves, grid, float(specification["limits"]["s11_max_db"])),
         nf_reduction(halves, float(specification["band"]["f_tone_hz"])),

@@ -1,57 +1,55 @@
-"""First sizing record."""
+"""Sizing record."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
-from . import gmid, inductor, ngspice, passives, spec
+from . import block, estimates, gmid, inductor, kit, passives, replica, spec
 from . import record as sizing
+from .equations import half, match, startup
 from .errors import InputError
 
-GM_ID = 12.0
-UNITS = 4
 DUMMY_FINGERS = 2
 DUMMY_COUNT = 2
-SPIRAL_OUTER_MAX_UM = 300.0
+REPLICA_FINGERS = (4, 2)
 Q_FREQUENCIES_HZ = (3.1e9, 4.0e9, 5.0e9)
-REPLICA_FINGERS = 4
 BUILD = spec.ROOT / "build" / "size"
 OUT = spec.ROOT / "build" / "views" / "sizing.yaml"
-HALF_OUTPUT = "half.txt"
-HALF_HEADER = ["vdd", "id", "vb", "vcas"]
+SHARES_KEPT = 8
 
 REASONS = {
     "M1": (
-        "Moderate inversion at a gm/ID of 12 S/A gives about 31 mS from the core current. At 15 S/A the sweep "
-        "asks for twice the width (about 440 um), whose gate capacitance would take up most of the Ct that the "
-        "band match needs and leave Cex little to tune. At 10 S/A gm falls by a sixth. Fingers of 2.5 um keep "
-        "each finger's gate resistance low in the band, and the finger count is a multiple of 8, so each of the "
-        "four common-centroid units has an even finger count with sources on both outer strips."
+        "M1's fingers (a multiple of 8, so each of the four common-centroid units has an even count with sources on "
+        "both outer strips), its length and M2's are variables of the joint search, which seeks the least NF at "
+        "ss_hot with S11 and gain held at every corner. Fingers of 2.5 um keep each finger's gate resistance low in "
+        "the band. The current is the most that the supply target leaves: both halves and the bias allotment add "
+        "to at most 5.4 mA at every corner, with 1 % kept for the replica's tracking."
     ),
     "M2": (
-        "The cascode matches M1, so its gate-source voltage stays close to M1's and M1 keeps its drain "
-        "headroom at ss_hot and 1.08 V. Its drain capacitance lies on the output and is tuned out by the load."
+        "The cascode's fingers and length come from the same search. Its drain junction lies on the output and "
+        "its source junction on M1's drain, where a larger cascode costs gain at the top of the band and NF."
     ),
     "dummy": (
         "One dummy of two fingers at each end of the M1 row, at the units' finger width, so that every unit "
         "of the pair sees the same poly on both sides."
     ),
     "half": (
-        "The current of one half at each corner, from an operating-point run of M1 and M2 as recorded. M1's "
-        "gate is fed by a diode-connected slice of M1 (replica_fingers of its fingers) carrying the core current "
-        "divided by ratio, with VCAS and the drain at the corner's VDD. The layout sizes every DC wire and via "
-        "array for the highest of these currents."
+        "The current of one half at each corner, M1's drain voltage and VB, from operating-point runs of M1 and M2 "
+        "as recorded under the replica loop of bias.replica, with VCAS and the load at the corner's VDD. The layout "
+        "sizes every DC wire and via array for the highest of these currents."
     ),
     "network": (
         "Ls follows from omega_T Ls = Rs at tt for each Ct. Cex, Lg, Cc, Lp, Cp, LL and RL come from a "
-        "differential evolution search, with a fixed seed and generation count, over the closed forms at tt, "
-        "ss_hot and ff_cold. It holds S11 below -12.5 dB and the gain above 17.5 dB at every corner, keeps the "
-        "gain within 4 dB over the band, and then seeks the least NF at ss_hot. The spirals are taken at Q 15 and "
-        "the MIM capacitors at Q 50 at 4 GHz, with 60 fF of pad on RFIN and 40 fF on the gate net. Rg gives each "
-        "gate a 7.5 ns time constant, and Cbyp is the largest value tried whose start-up at ss_hot leaves 25 ns "
-        "of the 100 ns target to the DAC gate line and the PMOS mirror."
+        "differential evolution search together with the devices, with a fixed seed and generation count, over "
+        "the closed forms at tt, ss_hot and ff_cold. It holds S11 below -12.5 dB and the gain above 17.5 dB at "
+        "every corner, keeps the gain within 4 dB over the band, and then seeks the least NF at ss_hot. Every "
+        "spiral is its inductor2 pi model (yucsize/inductor.py) at the geometry of greatest Q for its value and at "
+        "each corner, scaled from a library of solved geometries during the search and solved exactly at the end. "
+        "Each device carries its junction capacitances at its own bias. The MIM capacitors are taken at Q 50 at "
+        "4 GHz. The wiring estimates come from design/uwb_lna/estimates.yaml, which names the run of each figure. "
+        "Rg gives each gate a 7.5 ns time constant, and Cbyp is the largest value tried whose start-up at ss_hot "
+        "leaves 25 ns of the 100 ns target to the DAC gate line and the PMOS mirror."
     ),
     "spirals": (
         "Each spiral is the inductor2 geometry of greatest Q at 4 GHz at ss_hot whose model inductance is the "
@@ -60,155 +58,279 @@ REASONS = {
         "spirals of the block fit about 1.2 mm2 with their keep-out. q gives the model's Q at 3.1, 4 and 5 GHz "
         "with one end grounded, at tt and ss_hot."
     ),
+    "stand_in": (
+        "Ideal current sources stand in for bias_dac5's output into y and its sink out of VB in every run of the "
+        "sizing, until bias_dac5 is sized. The signed-off block holds no ideal element."
+    ),
 }
 
-
-def significant(value, digits=3):
-    """Round to a number of significant figures, so a rebuild elsewhere writes the same text."""
-    return float(f"{value:.{digits}g}")
+significant = passives.significant
 
 
-def render_half(corner, devices, current_a):
-    """The operating-point deck of one half under replica bias at one corner."""
-    m1, m2 = devices["M1"], devices["M2"]
-    finger_w_um = m1["w_um"] / m1["fingers"]
-    environment = Environment(loader=FileSystemLoader(gmid.TEMPLATES), undefined=StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("half_op.sp.j2").render(
-        corner=corner.name, mos=corner.mos, temp_c=f"{corner.temp_c:g}", vdd_v=f"{corner.vdd_v:g}",
-        model=m1["model"], l_um=f"{m1['l_um']:g}",
-        iref_a=f"{current_a * REPLICA_FINGERS / m1['fingers']:.6g}",
-        replica_w_um=f"{finger_w_um * REPLICA_FINGERS:g}", replica_fingers=REPLICA_FINGERS,
-        m1_w_um=f"{m1['w_um']:g}", m1_fingers=m1["fingers"], m2_w_um=f"{m2['w_um']:g}", m2_fingers=m2["fingers"],
-        output=HALF_OUTPUT)
+def rounded(value, digits):
+    """A plain float rounded to a number of decimals, which the record's YAML can hold."""
+    return round(float(value), digits)
 
 
-def half_currents(devices, current_a, folder=BUILD):
-    """Simulate one half at every corner and return its current in mA and M1's drain voltage by corner."""
-    currents, drains = {}, {}
-    for corner in spec.load_corners().values():
-        run = Path(folder) / f"half_{corner.name}"
-        data, _ = ngspice.run(run, f"half_{corner.name}.sp", render_half(corner, devices, current_a), HALF_OUTPUT,
-                              HALF_HEADER, rows=1)
-        supply, drain_a, vb, vcas = data[0]
-        if not drain_a > 0:
-            raise InputError(run / HALF_OUTPUT, f"the half draws {drain_a!r} A, not a positive current")
-        print(f"  {corner.name}: {drain_a * 1e3:.4f} mA at VDD {supply:g} V, VB {vb:.4f} V, M1 drain {vcas:.4f} V", flush=True)
-        currents[corner.name] = significant(drain_a * 1e3)
-        drains[corner.name] = significant(vcas)
-    return currents, drains
+class Counter:
+    """Counts the ngspice runs of the sizing."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def operating_points(self, devices, circuit, folder, ls_ohm):
+        points = replica.operating_points(devices, circuit, folder, ls_ohm=ls_ohm)
+        self.runs += len(points)
+        return points
 
 
-def size(table, current_a, folder=BUILD, tables_folder=gmid.BUILD):
-    """Size M1, M2 and the dummies from the tt table, then simulate one half at every corner."""
-    first = gmid.pick(table, current_a, GM_ID, gmid.FINGER_W_UM, 2 * UNITS)
-
-    # Re-read the bias at the rounded width
-    bias = gmid.pick(table, current_a, finger_w_um=gmid.FINGER_W_UM, units=2 * UNITS,
-                     id_per_um=current_a / first.w_um)
-    device = {"model": gmid.DEVICE, "l_um": gmid.LENGTH_UM}
-    devices = {
-        "M1": {**device, "w_um": first.w_um, "fingers": first.fingers, "units": UNITS},
-        "M2": {**device, "w_um": first.w_um, "fingers": first.fingers},
-        "dummy": {**device, "w_um": DUMMY_FINGERS * gmid.FINGER_W_UM, "fingers": DUMMY_FINGERS, "count": DUMMY_COUNT},
+def device_entries(choice):
+    device = {"model": gmid.DEVICE}
+    finger = gmid.FINGER_W_UM
+    return {
+        "M1": {**device, "l_um": choice.m1_l_um, "w_um": choice.m1_fingers * finger, "fingers": choice.m1_fingers,
+               "units": passives.UNITS},
+        "M2": {**device, "l_um": choice.m2_l_um, "w_um": choice.m2_fingers * finger, "fingers": choice.m2_fingers},
+        "dummy": {**device, "l_um": choice.m1_l_um, "w_um": DUMMY_FINGERS * finger, "fingers": DUMMY_FINGERS,
+                  "count": DUMMY_COUNT},
     }
-    print("simulating one half under replica bias at each corner", flush=True)
-    currents, drains = half_currents(devices, current_a, folder)
+
+
+def choose_replica(sizer, devices, current_a, allotment_a):
+    """The loop with the most Mb fingers whose source and the mirror branch that feeds it fit the bias allotment."""
+    tables = {name: sizer.tables[name] for name in passives.CORNERS}
+    for fingers in REPLICA_FINGERS:
+        source_a = current_a * fingers / devices["M1"]["fingers"] + replica.SINK_A
+        if 2 * source_a <= allotment_a:
+            print(f"  Mb of {fingers} fingers: {2 * source_a * 1e6:.0f} uA with the mirror branch", flush=True)
+            return replica.choose(tables, devices["M1"], devices["M2"], current_a, fingers)
+        print(f"  Mb of {fingers} fingers draws {2 * source_a * 1e6:.0f} uA with the mirror branch, over the "
+              f"{allotment_a * 1e6:.0f} uA allotment", flush=True)
+    raise ValueError("no replica tried fits the bias allotment")
+
+
+def scale_replica(circuit, ratio):
+    """The loop with Mb's current scaled, the sink and Rlvl held."""
+    current = significant(circuit.mb_current_a * ratio * 1e6, 4) * 1e-6
+    return replica.Circuit(mb=circuit.mb, mbc=circuit.mbc, mbk=circuit.mbk, rlvl_ohm=circuit.rlvl_ohm,
+                           source_a=current + circuit.sink_a, sink_a=circuit.sink_a)
+
+
+def spiral_section(spirals, corners):
+    section = {"outer_um_max": passives.SPIRAL_OUTER_MAX_UM}
+    by_name = {item.name: item for item in corners}
+    for name, spiral in spirals.items():
+        geometry = spiral.geometry
+        q = {corner: [significant(float(spiral.q(frequency, inductor.corner_factor(by_name[corner]))))
+                      for frequency in Q_FREQUENCIES_HZ] for corner in ("tt", "ss_hot")}
+        section[name] = {"w_um": geometry.w_um, "s_um": geometry.s_um, "d_um": geometry.d_um, "turns": geometry.turns,
+                         "outer_um": significant(geometry.outer_um, 4), "l_h": significant(spiral.l_h), "q": q}
+        print(f"  {name}: {spiral.l_h * 1e9:.3g} nH as w {geometry.w_um:g} s {geometry.s_um:g} d {geometry.d_um:g} um, "
+              f"{geometry.turns} turns, outer {geometry.outer_um:.1f} um; Q at 4 GHz {q['tt'][1]:g} at tt and "
+              f"{q['ss_hot'][1]:g} at ss_hot", flush=True)
+    return section
+
+
+def predictions(data, folder):
+    """The record's figures at every corner from the equation core, as the half check recomputes them."""
+    s11, least, greatest = {}, {}, {}
+    nf = None
+    for name in passives.CORNERS:
+        item = block.half(data, name, folder=folder)
+        figures = match.Match(item.elements, item.m1, item.m2).figures()
+        s11[name], least[name], greatest[name] = figures.worst_s11[0], figures.least_gain[0], figures.greatest_gain[0]
+        if name == "ss_hot":
+            nf = half.HalfCircuit(item.elements, item.m1, item.m2).predicted_nf_db()
+    return s11, least, greatest, nf
+
+
+class Startup:
+    """The start-up of the recorded block at each corner, VB charged through the replica loop."""
+
+    def __init__(self, data, folder):
+        self.data = data
+        self.folder = folder
+        self.tone_hz = float(spec.load_spec()["band"]["f_tone_hz"])
+        self.circuit = replica.Circuit.from_record(data)
+        self.parts = {}
+
+    def corner(self, name):
+        if name not in self.parts:
+            item = block.half(self.data, name, folder=self.folder)
+            m1, m2 = self.data["devices"]["M1"], self.data["devices"]["M2"]
+            _, drain = block.bias(self.data, name)
+            tables = block.tables_of(m1["model"], name, str(self.folder))
+            gain_at = startup.tone_gain(item.elements, tables, drain, item.corner.vdd_v - drain, m1["l_um"],
+                                        m1["fingers"], self.tone_hz, m2["l_um"], m2["fingers"])
+            loop, current = self.circuit.model(tables, item.corner)
+            self.parts[name] = (item, loop, current, gain_at)
+        return self.parts[name]
+
+    def path(self, name, cbyp_f):
+        item, _, current, _ = self.corner(name)
+        return startup.StartupPath(current_a=current, cbyp_f=cbyp_f * kit.mim_factor(item.corner.cap),
+                                   rg_ohm=item.elements.rg_ohm, gate_f=startup.gate_capacitance(item.elements, item.m1))
+
+    def ready_s(self, name, cbyp_f):
+        _, loop, _, gain_at = self.corner(name)
+        return startup.settle(self.path(name, cbyp_f), loop, gain_at).t_ready_s
+
+    def time_constants(self, name, cbyp_f):
+        _, loop, _, _ = self.corner(name)
+        return startup.time_constants(self.path(name, cbyp_f), loop)
+
+
+def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
+    """Size the devices, the replica and the network of one half together, then check them in ngspice."""
+    figures_in = estimates.load(estimate_path)
+    sizer = passives.Sizer(tables_folder, estimates=figures_in.values)
+    specification = sizer.spec
+    allotment_a = float(specification["current"]["bias_max_ma"]) * 1e-3
+    counter = Counter()
+
+    # Search devices and passives
+    choice, free = sizer.search()
+    corners = sizer.corners(choice)
+    values = sizer.rounded(free, corners)
+    devices = device_entries(choice)
+    print(f"M1 {choice.m1_fingers} fingers at L {choice.m1_l_um:g} um, M2 {choice.m2_fingers} at "
+          f"{choice.m2_l_um:g} um", flush=True)
+
+    # Solve every spiral at its value
+    print(f"solving the spirals' geometry within {passives.SPIRAL_OUTER_MAX_UM:g} um", flush=True)
+    spirals, solved = passives.exact_spirals(values, sizer.nf_setting)
+
+    # Choose the replica loop and run the half at every corner
+    print("choosing the replica loop", flush=True)
+    circuit, replica_reasons = choose_replica(sizer, devices, sizer.current_a, allotment_a)
+    print("simulating one half under the replica loop at each corner", flush=True)
+    ls_ohm = {item.name: spirals["ls"].r_dc_ohm * inductor.corner_factor(item) for item in sizer.corner_settings}
+    points = counter.operating_points(devices, circuit, Path(folder) / "op", ls_ohm)
+    highest = max(point.id_a for point in points.values())
+    ceiling = (passives.SUPPLY_TARGET_MA * 1e-3 - allotment_a) / 2
+    aim = ceiling * (1 - passives.CURRENT_MARGIN / 2)
+    if not aim * (1 - passives.CURRENT_MARGIN / 2) <= highest <= ceiling:
+        circuit = scale_replica(circuit, aim / highest)
+        print(f"  the highest corner draws {highest * 1e3:.4f} mA against a ceiling of {ceiling * 1e3:.4f} mA; "
+              f"scaling Mb's current to {circuit.mb_current_a * 1e6:.4g} uA", flush=True)
+        points = counter.operating_points(devices, circuit, Path(folder) / "op_scaled", ls_ohm)
+    replica.tracking({name: point.id_a for name, point in points.items()})
+    devices.update(circuit.devices())
+
+    # Assemble the record
+    tt = points["tt"]
+    tt_slice = sizer.slice("tt", choice.m1_l_um, choice.m1_fingers)
+    m1_tt = tt_slice.at(tt_slice.vgs_for(tt.id_a, tt.drain_v), tt.drain_v)
     data = {
         "block": "uwb_lna",
         "kit": "ihp-sg13g2",
         "devices": devices,
         "bias": {
             "M1": {
-                "corner": table.corner,
-                "id_ma": significant(current_a * 1e3),
-                "target_gm_id": GM_ID,
-                "gm_id": significant(bias.gm_id),
-                "gm_ms": significant(bias.gm_id * current_a * 1e3),
-                "vgs_v": significant(bias.vgs_v),
-                "vds_v": table.vds_v,
+                "corner": "tt",
+                "id_ma": significant(tt.id_a * 1e3),
+                "gm_id": significant(m1_tt.gm_s / m1_tt.id_a),
+                "gm_ms": significant(m1_tt.gm_s * 1e3),
+                "vgs_v": significant(m1_tt.vgs_v),
+                "vds_v": significant(tt.drain_v),
             },
+            "replica": circuit.bias(),
             "half": {
-                "replica_fingers": REPLICA_FINGERS,
-                "ratio": significant(first.fingers / REPLICA_FINGERS),
-                "id_ma": currents,
-                "drain_v": drains,
+                "id_ma": {name: significant(point.id_a * 1e3) for name, point in points.items()},
+                "drain_v": {name: significant(point.drain_v) for name, point in points.items()},
+                "vb_v": {name: significant(point.vb_v) for name, point in points.items()},
             },
         },
-        "reasons": REASONS,
+        "reasons": {**REASONS, "replica": replica_reasons},
     }
-    data["network"] = size_network(data, tables_folder)
+    values["cbyp_f"] = passives.CBYP_VALUES_F[0]
+    data["network"] = network_section(values, figures_in, spirals, sizer, [])
+    bias_corners = []
+    for name in passives.CORNERS:
+        item = block.half(data, name, folder=tables_folder)
+        bias_corners.append(passives.Corner(name, item.corner, item.m1, item.m2, block.bias(data, name)[1]))
+
+    # Size Cbyp from the start-up at ss_hot
+    print("sizing Cbyp from the start-up through the replica loop", flush=True)
+    model = Startup(data, tables_folder)
+    values["cbyp_f"] = passives.size_cbyp(model)
+    data["network"] = network_section(values, figures_in, spirals, sizer, bias_corners)
+    model = Startup(data, tables_folder)
+    ready = {name: model.ready_s(name, values["cbyp_f"]) for name in passives.CORNERS}
+    for name, value in ready.items():
+        print(f"  {name}: start-up {value * 1e9:.1f} ns with Cbyp {values['cbyp_f'] * 1e12:.3g} pF", flush=True)
+    constants = model.time_constants("ss_hot", values["cbyp_f"])
+
+    # Predict every figure from the record as built
+    print("predicting the record's figures at every corner", flush=True)
+    s11, least, greatest, nf = predictions(data, tables_folder)
+    for name in passives.CORNERS:
+        print(f"  {name}: worst S11 {s11[name]:.2f} dB, gain {least[name]:.2f} to {greatest[name]:.2f} dB", flush=True)
+    print(f"  ss_hot: predicted NF {nf.nf_db:.2f} dB at {nf.frequency_hz / 1e9:.3g} GHz", flush=True)
+
+    # Bands from the sensitivities at the recorded bias
+    print("setting each element's band", flush=True)
+    exact = {name: spirals[name] for name in passives.SPIRAL_KEYS}
+    bands = sizer.bands(values, bias_corners, exact)
+    bands["cbyp_f"] = passives.cbyp_band(model, "ss_hot", values["cbyp_f"])
+    network = data["network"]
+    network["bands"] = bands
+    shares = sorted(nf.shares.items(), key=lambda item: -abs(item[1]))
+    network["predicted"] = {
+        "s11_worst_db": {name: rounded(value, 2) for name, value in s11.items()},
+        "gain_least_db": {name: rounded(value, 2) for name, value in least.items()},
+        "gain_greatest_db": {name: rounded(value, 2) for name, value in greatest.items()},
+        "nf_ss_hot_db": rounded(nf.nf_db, 2),
+        "nf_ss_hot_hz": significant(nf.frequency_hz),
+        "nf_shares_ss_hot": {name: rounded(value, 3) for name, value in shares[:SHARES_KEPT]},
+        "nf_shares_rest_ss_hot": rounded(sum(value for _, value in shares[SHARES_KEPT:]), 3),
+        "startup_ns": {name: rounded(value * 1e9, 1) for name, value in ready.items()},
+        "time_constants_ss_hot_ns": {name: rounded(value * 1e9, 2) for name, value in constants.items()},
+    }
+    network["spirals"] = spiral_section(spirals, sizer.corner_settings)
+
+    # Check the supply budget at every corner
+    totals, past = passives.budget(data["bias"]["half"]["id_ma"], allotment_a * 1e3)
+    if past:
+        raise ValueError(f"the block draws {max(totals.values()):.4g} mA, past {passives.SUPPLY_TARGET_MA:g} mA")
+    print(f"used {sizer.evaluations} closed-form evaluations, {solved + sizer.library.evaluated} spiral geometries "
+          f"and {counter.runs} ngspice runs", flush=True)
     return data
 
 
-def size_network(data, folder):
-    """Size the passives of one half from the equation core at every corner, with their bands."""
-    print("sizing the input match and the load from the closed forms at every corner", flush=True)
-    sizer = passives.Sizer(data, folder)
-    values = sizer.size()
-    figures = sizer.figures(values, nf_points=sizer.band_grid)
-    for corner in sizer.corners:
-        name = corner.name
-        print(f"  {name}: worst S11 {figures['s11'][name]:.2f} dB, gain {figures['least_gain'][name]:.2f} to "
-              f"{figures['greatest_gain'][name]:.2f} dB", flush=True)
-    print(f"  ss_hot: predicted NF {figures['nf_ss_hot']:.2f} dB", flush=True)
-
-    # Size Cbyp from the start-up at ss_hot, then predict the start-up at every corner
-    print(f"sizing Cbyp, with Rg {values['rg_ohm']:g} ohm from the gate's time constant", flush=True)
-    values["cbyp_f"], model = passives.size_cbyp(sizer, values)
-    ready = {}
-    for corner in sizer.corners:
-        ready[corner.name] = model.ready_s(corner, values["cbyp_f"])
-        print(f"  {corner.name}: start-up {ready[corner.name] * 1e9:.1f} ns with Cbyp {values['cbyp_f'] * 1e12:.3g} pF",
-              flush=True)
-    constants = model.time_constants(sizer.nf_corner, values["cbyp_f"])
-    bands = sizer.bands(values)
-    bands["cbyp_f"] = passives.cbyp_band(model, sizer.nf_corner, values["cbyp_f"])
-    network = passives.section(values, bands, figures, ready, constants)
-    network["spirals"] = size_spirals(values, sizer.corners)
-    return network
-
-
-def size_spirals(values, corners):
-    """Solve each spiral's inductor2 geometry for its element value, and record its Q at tt and ss_hot."""
-    spirals = {"outer_um_max": SPIRAL_OUTER_MAX_UM}
-    by_name = {item.name: item.corner for item in corners}
-    print(f"solving the spirals' geometry within {SPIRAL_OUTER_MAX_UM:g} um", flush=True)
-    for name, key in inductor.SPIRALS.items():
-        best, evaluated = inductor.solve(values[key], SPIRAL_OUTER_MAX_UM, by_name["ss_hot"])
-        spiral = inductor.model(best.geometry)
-        geometry = best.geometry
-        q = {corner: [significant(float(spiral.q(frequency, inductor.corner_factor(by_name[corner]))))
-                      for frequency in Q_FREQUENCIES_HZ] for corner in ("tt", "ss_hot")}
-        spirals[name] = {"w_um": geometry.w_um, "s_um": geometry.s_um, "d_um": geometry.d_um, "turns": geometry.turns,
-                         "outer_um": significant(geometry.outer_um, 4), "l_h": significant(spiral.l_h), "q": q}
-        print(f"  {name}: {values[key] * 1e9:.3g} nH as w {geometry.w_um:g} s {geometry.s_um:g} d {geometry.d_um:g} um, "
-              f"{geometry.turns} turns, outer {geometry.outer_um:.1f} um; Q at 4 GHz {q['tt'][1]:g} at tt and "
-              f"{q['ss_hot'][1]:g} at ss_hot; {evaluated} geometries evaluated", flush=True)
-    return spirals
+def network_section(values, figures_in, spirals, sizer, corners):
+    """The record's network section: elements, estimates with their runs, and the MIM loss."""
+    section = {
+        "elements": {key: values[key] for key in block.NETWORK["elements"]},
+        "estimates": {key: values[key] for key in ("cpad_f", "cgnet_f", "cout_f")},
+        "losses": {key: values[key] for key in ("mim_q", "q_frequency_hz")},
+    }
+    section["estimate_runs"] = dict(figures_in.runs)
+    section["spirals"] = spiral_section(spirals, sizer.corner_settings) if corners else {
+        name: {"w_um": spiral.geometry.w_um, "s_um": spiral.geometry.s_um, "d_um": spiral.geometry.d_um,
+               "turns": spiral.geometry.turns} for name, spiral in spirals.items()}
+    return section
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m yucsize.size", description="Write the sizing record from the gm/ID table.")
+    parser = argparse.ArgumentParser(prog="python -m yucsize.size", description="Write the sizing record.")
     parser.add_argument("--tables", default=str(gmid.BUILD), help="folder of the device tables")
+    parser.add_argument("--estimates", default=str(estimates.PATH), help="the committed wiring estimates")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--runs", default=str(BUILD), help="folder for the whole-device run folders")
     args = parser.parse_args(argv)
     try:
-        tables = gmid.load(gmid.DEVICE, "tt", args.tables)
-        print(f"reading {tables.path}", flush=True)
-        table = tables.curve(gmid.VDS_V, gmid.LENGTH_UM, gmid.FINGERS)
-        current = gmid.core_current_a()
-        print(f"sizing M1 for {current * 1e3:g} mA at gm/ID {GM_ID:g} S/A", flush=True)
-        data = size(table, current, args.runs, args.tables)
+        gmid.load(gmid.DEVICE, "tt", args.tables)
+        data = size(args.runs, args.tables, args.estimates)
         header = [
             "uwb_lna sizing record, generated by python -m yucsize.size (yucsize/size.py) from the gm/ID tables,",
-            "a whole-device run of one half at each corner and the equation core's match, gain, noise and",
-            "start-up at every corner. make size writes it to build/views/, and make commit-views copies it to",
-            "design/uwb_lna/. Edit the generator, not this file. M1 is still the first pick from the tt table.",
+            "the committed wiring estimates, the equation core at tt, ss_hot and ff_cold and operating-point runs of",
+            "one half under its replica loop. make size writes it to build/views/, and make commit-views copies it",
+            "to design/uwb_lna/. Edit the generator, not this file.",
         ]
         path = sizing.write(Path(args.out), data, header)
         sizing.load(path)
-    except (InputError, ValueError) as error:
+    except (InputError, ValueError, ArithmeticError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     m1 = data["devices"]["M1"]

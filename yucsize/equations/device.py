@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .network import GROUND, Network, finite_complex, finite_number
 
-PARTS = frozenset({"gds", "cgd", "cgb", "drain noise", "gate noise"})
+PARTS = frozenset({"gds", "cgd", "cgb", "junctions", "drain noise", "gate noise"})
 SIG_HZ = 1e3
 
 
@@ -23,6 +23,7 @@ class Device:
 
     cgs_f, cgd_f and cgb_f are the capacitances the circuit sees (Cgs and Cgd with
     their overlaps, Cgb intrinsic), cgs_intrinsic_f is the one that delta refers to.
+    cjd_f and cjs_f are the drain-bulk and source-bulk junctions.
     """
 
     gm_s: float
@@ -35,15 +36,17 @@ class Device:
     gate_noise_1khz_a2_hz: float
     correlation: complex
     noise_temp_k: float
+    cjd_f: float = 0.0
+    cjs_f: float = 0.0
 
     def __post_init__(self):
         for name in ("gm_s", "gds_s", "cgs_f", "cgs_intrinsic_f", "cgd_f", "cgb_f", "drain_noise_a2_hz",
-                     "gate_noise_1khz_a2_hz", "noise_temp_k"):
+                     "gate_noise_1khz_a2_hz", "noise_temp_k", "cjd_f", "cjs_f"):
             finite_number(name, getattr(self, name))
         for name in ("gm_s", "cgs_f", "cgs_intrinsic_f", "noise_temp_k"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)!r}")
-        for name in ("gds_s", "cgd_f", "drain_noise_a2_hz", "gate_noise_1khz_a2_hz"):
+        for name in ("gds_s", "cgd_f", "drain_noise_a2_hz", "gate_noise_1khz_a2_hz", "cjd_f", "cjs_f"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative, got {getattr(self, name)!r}")
         if abs(finite_complex("correlation", self.correlation)) > 1:
@@ -72,6 +75,8 @@ class Device:
             gate_noise_1khz_a2_hz=0.0 if "gate noise" in without else point.sig_a2_hz * scale,
             correlation=kit_correlation(point.cigid) if correlation is None else correlation,
             noise_temp_k=noise_temp_k,
+            cjd_f=0.0 if "junctions" in without else point.cjd_f,
+            cjs_f=0.0 if "junctions" in without else point.cjs_f,
         )
 
     def gate_noise_a2_hz(self, frequency_hz):
@@ -83,6 +88,8 @@ class Device:
         network.capacitor(gate, source, self.cgs_f)
         network.capacitor(gate, drain, self.cgd_f)
         network.capacitor(gate, bulk, self.cgb_f)
+        network.capacitor(drain, bulk, self.cjd_f)
+        network.capacitor(source, bulk, self.cjs_f)
         network.transconductance(drain, source, gate, source, self.gm_s)
         network.admittance(drain, source, self.gds_s)
 

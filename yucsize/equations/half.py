@@ -1,7 +1,9 @@
 """Half-circuit noise model."""
 
 import math
-from dataclasses import dataclass, fields
+from collections.abc import Mapping
+from dataclasses import MISSING, dataclass, fields
+from types import MappingProxyType
 from typing import NamedTuple
 
 import numpy as np
@@ -18,18 +20,37 @@ EDGE_TOLERANCE = 1e-9
 
 # Parts that can be taken out of the model
 LOSSES = frozenset({"spiral loss", "mim loss", "rl noise", "gds"})
-PARTS = LOSSES | {"rg", "cgd", "cgb", "pad", "gate net", "shunt", "cc", "cascode noise"}
+PARTS = LOSSES | {"rg", "cgd", "cgb", "junctions", "pad", "gate net", "output net", "shunt", "cc", "cascode noise",
+                  "spiral capacitance"}
 
 # Elements that may be zero, the rest must be positive
-MAY_BE_ZERO = frozenset({"cpad_f", "cgnet_f", "cex_f", "cmix_f"})
+MAY_BE_ZERO = frozenset({"cpad_f", "cgnet_f", "cout_f", "cex_f", "cmix_f"})
+
+# Spirals by element, with the names of their noise shares
+SPIRALS = {"lp": "Lp", "lg": "Lg", "ls": "Ls", "ll": "LL"}
+SPIRAL_ATTRIBUTES = ("series", "admittance", "cs_f", "cox_f", "csub_f", "rsub_ohm", "l_h")
+
+# A spiral model must carry its element's inductance within this
+SPIRAL_L_TOLERANCE = 0.01
+
+
+class Spiral(NamedTuple):
+    """A spiral folded to a pi: the series impedance between its ends and the admittance from each end to VSS."""
+
+    series_ohm: complex
+    shunt_s: complex
 
 
 @dataclass(frozen=True)
 class Elements:
     """Element values of one half in SI units.
 
-    Every spiral has the series resistance of spiral_q at q_frequency_hz and every MIM
-    (Cp, Cc, Cex) that of mim_q there, both fixed over frequency.
+    Every MIM (Cp, Cc, Cex) has the series resistance of mim_q at q_frequency_hz,
+    fixed over frequency. A spiral is its whole model from spirals (lp, lg, ls and
+    ll, each with series, admittance, cs_f, cox_f, csub_f, rsub_ohm and l_h like
+    inductor.Model) with its resistance scaled by spiral_factor. Without spirals
+    each is a plain L with the series resistance of spiral_q at q_frequency_hz.
+    spiral_q is unused when spirals are given.
     """
 
     rs_ohm: float
@@ -45,13 +66,18 @@ class Elements:
     ll_h: float
     rl_ohm: float
     cmix_f: float
-    spiral_q: float
     mim_q: float
     q_frequency_hz: float
+    spiral_q: float | None = None
+    cout_f: float = 0.0
+    spirals: Mapping | None = None
+    spiral_factor: float = 1.0
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
+            if field.name == "spirals" or (field.name == "spiral_q" and value is None):
+                continue
             if value is None:
                 raise ValueError(f"element value {field.name} is missing")
             finite_number(f"element value {field.name}", value)
@@ -59,43 +85,103 @@ class Elements:
                 raise ValueError(f"element value {field.name} must be zero or positive, got {value!r}")
             if field.name not in MAY_BE_ZERO and value <= 0:
                 raise ValueError(f"element value {field.name} must be positive, got {value!r}")
+        if self.spirals is not None:
+            object.__setattr__(self, "spirals", MappingProxyType(self.checked_spirals()))
+
+    def checked_spirals(self):
+        """The spiral models as a dict, refusing a missing, unknown or incomplete one."""
+        if not isinstance(self.spirals, Mapping):
+            raise ValueError(f"spirals must map {', '.join(SPIRALS)} to spiral models, got {type(self.spirals).__name__}")
+        if set(self.spirals) != set(SPIRALS):
+            raise ValueError(f"spirals must give exactly {', '.join(SPIRALS)}, got {', '.join(map(str, self.spirals))}")
+        for name, model in self.spirals.items():
+            missing = [attribute for attribute in SPIRAL_ATTRIBUTES if not hasattr(model, attribute)]
+            if missing:
+                raise ValueError(f"spiral model {name} has no {', '.join(missing)}")
+            for attribute in ("cs_f", "cox_f", "csub_f", "rsub_ohm", "l_h"):
+                value = finite_number(f"spiral model {name} {attribute}", getattr(model, attribute))
+                if value < 0 or (value == 0 and attribute in ("rsub_ohm", "l_h")):
+                    raise ValueError(f"spiral model {name} {attribute} must be "
+                                     f"{'positive' if attribute in ('rsub_ohm', 'l_h') else 'zero or positive'}, "
+                                     f"got {value!r}")
+            element = getattr(self, f"{name}_h")
+            if not abs(model.l_h / element - 1) <= SPIRAL_L_TOLERANCE:
+                raise ValueError(f"spiral model {name} gives {model.l_h * 1e9:.4g} nH against the element's "
+                                 f"{element * 1e9:.4g} nH, more than {SPIRAL_L_TOLERANCE:.0%} apart")
+        return dict(self.spirals)
 
     @classmethod
     def from_mapping(cls, mapping):
         """Elements from a mapping of field names to numbers, refusing a missing or unknown name."""
         names = {field.name for field in fields(cls)}
-        missing = sorted(names - set(mapping))
+        optional = {field.name for field in fields(cls) if field.default is not MISSING}
+        missing = sorted(names - optional - set(mapping))
         unknown = sorted(set(mapping) - names)
         if missing:
             raise ValueError(f"element value {', '.join(missing)} is missing")
         if unknown:
             raise ValueError(f"unknown element {', '.join(unknown)}")
-        return cls(**{name: mapping[name] for name in names})
+        return cls(**{name: mapping[name] for name in names if name in mapping})
 
     def spiral_ohm(self, henry):
+        if self.spiral_q is None:
+            raise ValueError("the spirals have no loss: the elements give neither spiral models nor spiral_q")
         return 2 * math.pi * self.q_frequency_hz * henry / self.spiral_q
 
     def mim_ohm(self, farad):
         return 1 / (2 * math.pi * self.q_frequency_hz * farad * self.mim_q)
 
-    def losses(self, without=()):
-        """The spirals' and the MIMs' series resistances, zero for a loss taken out."""
-        series = self.series_resistances()
-        spiral = {name: 0.0 if "spiral loss" in without else series[name] for name in ("lp", "lg", "ls", "ll")}
-        mim = {name: 0.0 if "mim loss" in without else series[name] for name in ("cp", "cc", "cex")}
-        return spiral, mim
+    def mim_resistances(self, without=()):
+        """The MIMs' series resistances, zero with the MIM loss taken out."""
+        if "mim loss" in without:
+            return {"cp": 0.0, "cc": 0.0, "cex": 0.0}
+        return {"cp": self.mim_ohm(self.cp_f), "cc": self.mim_ohm(self.cc_f),
+                "cex": self.mim_ohm(self.cex_f) if self.cex_f > 0 else 0.0}
 
     def series_resistances(self):
-        """The series resistance of every spiral and MIM, by element."""
-        return {
-            "lp": self.spiral_ohm(self.lp_h),
-            "lg": self.spiral_ohm(self.lg_h),
-            "ls": self.spiral_ohm(self.ls_h),
-            "ll": self.spiral_ohm(self.ll_h),
-            "cp": self.mim_ohm(self.cp_f),
-            "cc": self.mim_ohm(self.cc_f),
-            "cex": self.mim_ohm(self.cex_f) if self.cex_f > 0 else 0.0,
-        }
+        """The series resistance of every spiral and MIM at q_frequency_hz, by element."""
+        spirals = {name: float(np.real(self.spiral(name, self.q_frequency_hz).series_ohm)) for name in SPIRALS}
+        return {**spirals, **self.mim_resistances()}
+
+    def spiral_series(self, name, frequency_hz, without=()):
+        """A spiral's series impedance alone, with its resistance taken out for the spiral loss."""
+        omega = 2 * np.pi * np.asarray(frequency_hz, dtype=float)
+        if self.spirals is None:
+            henry = getattr(self, f"{name}_h")
+            ohm = 0.0 if "spiral loss" in without else self.spiral_ohm(henry)
+            return ohm + 1j * omega * henry
+        series = np.asarray(self.spirals[name].series(frequency_hz, self.spiral_factor), dtype=complex)
+        return 1j * series.imag if "spiral loss" in without else series
+
+    def spiral(self, name, frequency_hz, without=()):
+        """A spiral folded to its pi at one frequency or an array of them.
+
+        With nothing taken out this is the model's own folded two-port. The spiral
+        loss takes out the series resistance and Rsub, the spiral capacitance takes
+        out Cs, Cox and the substrate.
+        """
+        if name not in SPIRALS:
+            raise ValueError(f"unknown spiral {name!r}; known are {', '.join(SPIRALS)}")
+        without = frozenset(without)
+        omega = 2 * np.pi * np.asarray(frequency_hz, dtype=float)
+        if self.spirals is None or "spiral capacitance" in without:
+            return Spiral(self.spiral_series(name, frequency_hz, without), 0 * omega)
+        model = self.spirals[name]
+        if "spiral loss" not in without:
+            y = np.asarray(model.admittance(frequency_hz, self.spiral_factor, oxide=True))
+            return Spiral(-1 / y[..., 0, 1], y[..., 0, 0] + y[..., 0, 1])
+        return fold(self.spiral_series(name, frequency_hz, without), model.cs_f, model.cox_f, 1j * omega * model.csub_f,
+                    omega)
+
+
+def fold(series_ohm, cs_f, cox_f, substrate_s, omega):
+    """The pi of a spiral whose two halves of Cox meet on a substrate node with substrate_s to VSS."""
+    through = 1 / series_ohm + 1j * omega * cs_f
+    if cox_f == 0:
+        return Spiral(1 / through, 0 * omega)
+    half = 1j * omega * cox_f / 2
+    total = 2 * half + substrate_s
+    return Spiral(1 / (through + half * half / total), half * substrate_s / total)
 
 
 def parts_taken_out(elements, without, known):
@@ -142,8 +228,8 @@ class Worst(NamedTuple):
 class HalfCircuit:
     """One half of the LNA with its source, for the noise factor against a 290 K source.
 
-    m1 and m2 are table points (gmid.Point). The resistors are at temperature_k, the
-    corner's temperature unless given. correlation and device_temp_k override the
+    m1 and m2 are table points (gmid.Point). The resistors, each spiral's series
+    resistance and its Rsub are at temperature_k, the corner's temperature unless given. correlation and device_temp_k override the
     devices' kit correlation and noise temperature, and without names parts of PARTS
     that are taken out.
     """
@@ -158,7 +244,7 @@ class HalfCircuit:
         self.edges = band() if edges is None else tuple(edges)
 
         # Build the devices with their own parts taken out
-        shared = self.without & {"gds", "cgd", "cgb"}
+        shared = self.without & {"gds", "cgd", "cgb", "junctions"}
         self.m1 = Device.from_point(m1, correlation, device_temp_k, shared)
         cascode = shared | ({"drain noise", "gate noise"} if "cascode noise" in self.without else set())
         self.m2 = Device.from_point(m2, correlation, device_temp_k, cascode)
@@ -187,7 +273,7 @@ class HalfCircuit:
         Every node and noise source of the half is named with prefix first.
         """
         elements, out, temperature = self.elements, self.without, self.temperature_k
-        spiral, mim = elements.losses(out)
+        mim = elements.mim_resistances(out)
         rfin, inner, gate, source, drain, output = (prefix + name for name in ("rfin", "a", "g", "s", "x", "out"))
 
         def noisy(name, ohm):
@@ -195,7 +281,7 @@ class HalfCircuit:
 
         # Shunt resonator and pad on RFIN
         if "shunt" not in out:
-            network.inductor(rfin, GROUND, elements.lp_h, spiral["lp"], **noisy("Lp", spiral["lp"]))
+            self.stamp_spiral(network, "lp", rfin, GROUND, prefix)
             network.capacitor(rfin, GROUND, elements.cp_f, mim["cp"], **noisy("Cp", mim["cp"]))
         if "pad" not in out:
             network.capacitor(rfin, GROUND, elements.cpad_f)
@@ -205,7 +291,7 @@ class HalfCircuit:
             inner = rfin
         else:
             network.capacitor(rfin, inner, elements.cc_f, mim["cc"], **noisy("Cc", mim["cc"]))
-        network.inductor(inner, gate, elements.lg_h, spiral["lg"], **noisy("Lg", spiral["lg"]))
+        self.stamp_spiral(network, "lg", inner, gate, prefix)
         if "gate net" not in out:
             network.capacitor(gate, GROUND, elements.cgnet_f)
         if "rg" not in out:
@@ -214,16 +300,44 @@ class HalfCircuit:
         # Input device with Cex and Ls
         network.capacitor(gate, source, elements.cex_f, mim["cex"], **noisy("Cex", mim["cex"]))
         self.m1.stamp(network, prefix + "M1", drain, gate, source, GROUND)
-        network.inductor(source, GROUND, elements.ls_h, spiral["ls"], **noisy("Ls", spiral["ls"]))
+        self.stamp_spiral(network, "ls", source, GROUND, prefix)
 
         # Cascode with its gate at AC ground, then the load
         self.m2.stamp(network, prefix + "M2", output, GROUND, drain, GROUND)
-        network.inductor(output, GROUND, elements.ll_h, spiral["ll"], **noisy("LL", spiral["ll"]))
+        self.stamp_spiral(network, "ll", output, GROUND, prefix)
         if "rl noise" in out:
             network.resistor(output, GROUND, elements.rl_ohm)
         else:
             network.resistor(output, GROUND, elements.rl_ohm, prefix + "RL", temperature)
         network.capacitor(output, GROUND, elements.cmix_f)
+        if "output net" not in out:
+            network.capacitor(output, GROUND, elements.cout_f)
+
+    def stamp_spiral(self, network, name, first, second, prefix=""):
+        """Add one spiral between two nodes, its series resistance and Rsub noisy at the half's temperature.
+
+        A whole model keeps its own substrate node, named after the spiral, so that
+        Rsub is a noise source of its own ('<Lg> substrate').
+        """
+        elements, out = self.elements, self.without
+        label = prefix + SPIRALS[name]
+        series = complex(elements.spiral_series(name, network.frequency_hz, out))
+        noise = {"noise": label, "temperature_k": self.temperature_k} if series.real > 0 else {}
+        network.impedance(first, second, series, **noise)
+        model = None if elements.spirals is None else elements.spirals[name]
+        if model is None or "spiral capacitance" in out:
+            return
+
+        # Cs across the ends, Cox halves onto the substrate node, Rsub and Csub to VSS
+        network.capacitor(first, second, model.cs_f)
+        if model.cox_f == 0:
+            return
+        substrate = f"{prefix}{name}.substrate"
+        network.capacitor(first, substrate, model.cox_f / 2)
+        network.capacitor(second, substrate, model.cox_f / 2)
+        if "spiral loss" not in out:
+            network.resistor(substrate, GROUND, model.rsub_ohm, label + " substrate", self.temperature_k)
+        network.capacitor(substrate, GROUND, model.csub_f)
 
     def noise_factor(self, frequency_hz, reactance_ohm=0.0):
         """F (linear) with a series reactance X added to the source, and each source's share of F - 1."""

@@ -5,16 +5,16 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .. import kit
+from .. import inductor, kit
 from .device import Device
-from .half import HalfCircuit, band_grid, parts_taken_out
+from .half import SPIRALS, HalfCircuit, band_grid, parts_taken_out
 from .network import GROUND, Network, finite_number
 
-# Parts that can be taken out of the closed forms
 OMEGA_T_TOLERANCE = 0.05
 
-PARTS = frozenset({"cgd", "cgb", "gds", "cc", "shunt", "pad", "gate net", "rg", "spiral loss", "mim loss",
-                   "cascode caps"})
+# Parts that can be taken out of the closed forms
+PARTS = frozenset({"cgd", "cgb", "gds", "junctions", "cc", "shunt", "pad", "gate net", "output net", "rg",
+                   "spiral loss", "spiral capacitance", "mim loss", "cascode caps"})
 
 
 # Closed forms
@@ -22,10 +22,6 @@ PARTS = frozenset({"cgd", "cgb", "gds", "cc", "shunt", "pad", "gate net", "rg", 
 # These take admittances and impedances at one complex frequency and use nothing but
 # arithmetic, so sympy symbols go through them as well as numbers. u is M1's
 # gate-source voltage, and M1's drain x is loaded by the cascode's admittance yx.
-
-def parallel(*impedances):
-    return 1 / sum(1 / impedance for impedance in impedances)
-
 
 def source_and_drain(yt, ygd, yx, gm, gds, ys):
     """The source voltage and the drain voltage of M1 per volt of u.
@@ -56,15 +52,18 @@ def cascode_admittance(yx_caps, gm2, gds2, yl):
     return yx_caps + (gm2 + gds2) / (1 + gds2 / yl)
 
 
-def voltage_gain(z_series, yt, yg, ygd, yx, gm, gds, ys, gm2, gds2, yl):
+def voltage_gain(z_series, yt, yg, ygd, yx, gm, gds, ys, gm2, gds2, yl, z_first=0, y_inner=0):
     """vout / vin from the LNA's input to the output, with z_series from the input to the gate.
 
-    With Cgd, gds, yg and the cascode's capacitance and gds gone this is Equation 4,
+    With z_first the series branch starts with z_first to an inner node that y_inner
+    loads to VSS, and z_series runs from there to the gate. With Cgd, gds, yg, the
+    inner node and the cascode's capacitance and gds gone this is Equation 4,
     -gm H / (s Ct Rs) Z_L with H = Rs / Zin and Zin = z_series + the gate's impedance.
     """
     source, drain = source_and_drain(yt, ygd, yx, gm, gds, ys)
     impedance = gate_impedance(yt, yg, ygd, yx, gm, gds, ys)
-    gate = impedance / (z_series + impedance)
+    inner = 1 / (y_inner + 1 / (z_series + impedance))
+    gate = inner / (z_first + inner) * impedance / (z_series + impedance)
     return gate / (1 + source) * drain * (gm2 + gds2) / (yl + gds2)
 
 
@@ -80,12 +79,21 @@ def series_load(s, ll, rl, cout):
 
 # Corners
 def at_corner(elements, corner):
-    """The elements at a corner: MIM capacitance, rppd and spiral resistance follow the kit's corner."""
+    """The elements at a corner: MIM capacitance, rppd and spiral resistance follow the kit's corner.
+
+    A spiral model takes the corner's factor on its own resistance, and a plain
+    spiral's spiral_q is divided by it.
+    """
     mim = kit.mim_factor(corner.cap)
     rppd = kit.rppd_factor(corner.res)
-    spiral = kit.spiral_factor(corner.topmetal_rsh_factor, corner.temp_c)
-    return replace(elements, cp_f=elements.cp_f * mim, cc_f=elements.cc_f * mim, cex_f=elements.cex_f * mim,
-                   rl_ohm=elements.rl_ohm * rppd, rg_ohm=elements.rg_ohm * rppd, spiral_q=elements.spiral_q / spiral)
+    spiral = inductor.corner_factor(corner)
+    changes = {"cp_f": elements.cp_f * mim, "cc_f": elements.cc_f * mim, "cex_f": elements.cex_f * mim,
+               "rl_ohm": elements.rl_ohm * rppd, "rg_ohm": elements.rg_ohm * rppd}
+    if elements.spirals is not None:
+        changes["spiral_factor"] = spiral
+    if elements.spiral_q is not None:
+        changes["spiral_q"] = elements.spiral_q / spiral
+    return replace(elements, **changes)
 
 
 class Figures(NamedTuple):
@@ -119,46 +127,53 @@ class Match:
     def __init__(self, elements, m1, m2, without=()):
         self.elements = elements
         self.without = parts_taken_out(elements, without, PARTS)
-        shared = self.without & {"gds", "cgd", "cgb"}
+        shared = self.without & {"gds", "cgd", "cgb", "junctions"}
         self.m1 = Device.from_point(m1, without=shared)
-        self.m2 = Device.from_point(m2, without=shared & {"gds"})
+        self.m2 = Device.from_point(m2, without=shared & {"gds", "junctions"})
 
     def branches(self, frequency_hz):
         """Every admittance and impedance of the closed forms at one frequency or an array of them."""
         frequency_hz = frequencies(frequency_hz)
         elements, out, m1, m2 = self.elements, self.without, self.m1, self.m2
         s = 2j * np.pi * frequency_hz
-        spiral, mim = elements.losses(out)
+        mim = elements.mim_resistances(out)
+        lp, lg, ls, ll = (elements.spiral(name, frequency_hz, out) for name in SPIRALS)
 
         def capacitor(farad, ohm):
             return 1 / (ohm + 1 / (s * farad))
 
         # Shunt resonator and pad on the input
-        shunt = [spiral["lp"] + s * elements.lp_h, mim["cp"] + 1 / (s * elements.cp_f)] if "shunt" not in out else []
-        if "pad" not in out and elements.cpad_f > 0:
-            shunt.append(1 / (s * elements.cpad_f))
+        y_shunt = 0
+        if "shunt" not in out:
+            y_shunt = 1 / lp.series_ohm + lp.shunt_s + capacitor(elements.cp_f, mim["cp"])
+        if "pad" not in out:
+            y_shunt = y_shunt + s * elements.cpad_f
 
-        # Series branch up to the gate
-        z_series = spiral["lg"] + s * elements.lg_h
-        if "cc" not in out:
-            z_series = z_series + mim["cc"] + 1 / (s * elements.cc_f)
-        yg = s * m1.cgb_f
+        # Series branch up to the gate, Lg's oxide on both of its ends
+        z_first, y_inner = 0, lg.shunt_s
+        if "cc" in out:
+            y_shunt, y_inner = y_shunt + y_inner, 0
+        else:
+            z_first = mim["cc"] + 1 / (s * elements.cc_f)
+        yg = s * m1.cgb_f + lg.shunt_s
         if "gate net" not in out:
             yg = yg + s * elements.cgnet_f
         if "rg" not in out:
             yg = yg + 1 / elements.rg_ohm
         yt = s * m1.cgs_f + (capacitor(elements.cex_f, mim["cex"]) if elements.cex_f > 0 else 0)
 
-        # Cascode and load
+        # Cascode and load, with M1's drain and M2's source junctions on node x
         caps = "cascode caps" not in out
-        cout = elements.cmix_f + (m2.cgd_f if caps else 0)
-        yl = 1 / parallel_load(s, elements.ll_h, spiral["ll"], elements.rl_ohm, cout)
-        yx = cascode_admittance(s * m2.cgs_f if caps else 0, m2.gm_s, m2.gds_s, yl)
+        cout = elements.cmix_f + m2.cjd_f + (m2.cgd_f if caps else 0)
+        if "output net" not in out:
+            cout = cout + elements.cout_f
+        yl = 1 / ll.series_ohm + ll.shunt_s + 1 / elements.rl_ohm + s * cout
+        yx_caps = s * ((m2.cgs_f if caps else 0) + m2.cjs_f + m1.cjd_f)
+        yx = cascode_admittance(yx_caps, m2.gm_s, m2.gds_s, yl)
         return {
-            "shunt": parallel(*shunt) if shunt else None,
-            "z_series": z_series,
+            "y_shunt": y_shunt, "z_first": z_first, "y_inner": y_inner, "z_series": lg.series_ohm,
             "yt": yt, "yg": yg, "ygd": s * m1.cgd_f, "yx": yx, "gm": m1.gm_s, "gds": m1.gds_s,
-            "ys": 1 / (spiral["ls"] + s * elements.ls_h),
+            "ys": 1 / ls.series_ohm + ls.shunt_s + s * m1.cjs_f,
             "gm2": m2.gm_s, "gds2": m2.gds_s, "yl": yl,
         }
 
@@ -166,9 +181,11 @@ class Match:
         """The series branch's impedance (Cc, Lg and the gate, which Equation 3 extends), Zin and the gain."""
         parts = self.branches(frequency_hz)
         device = [parts[name] for name in ("yt", "yg", "ygd", "yx", "gm", "gds", "ys")]
-        series = parts["z_series"] + gate_impedance(*device)
-        impedance = series if parts["shunt"] is None else parallel(parts["shunt"], series)
-        transfer = voltage_gain(parts["z_series"], *device, parts["gm2"], parts["gds2"], parts["yl"])
+        inner = 1 / (parts["y_inner"] + 1 / (parts["z_series"] + gate_impedance(*device)))
+        series = parts["z_first"] + inner
+        impedance = 1 / (parts["y_shunt"] + 1 / series)
+        transfer = voltage_gain(parts["z_series"], *device, parts["gm2"], parts["gds2"], parts["yl"],
+                                z_first=parts["z_first"], y_inner=parts["y_inner"])
         return series, impedance, transfer * 2 * impedance / (impedance + self.elements.rs_ohm)
 
     def series_impedance(self, frequency_hz):
@@ -242,7 +259,7 @@ def pair(elements, m1, m2, mb, cbyp_f, frequency_hz):
 
 
 def omega_t_ls_error(elements, m1):
-    """omega_T Ls / Rs - 1, with omega_T = gm / Ct and Ct = Cgs + Cex."""
+    """omega_T Ls / Rs - 1, with omega_T = gm / Ct and Ct = Cgs + Cex, Ls as the element gives it."""
     ct = m1.cgs_total_f + elements.cex_f
     return m1.gm_s / ct * elements.ls_h / elements.rs_ohm - 1
 

@@ -1,12 +1,13 @@
-* gm/ID sweep of {{ device }} at {{ corner }}, L = {{ length_um }} um
+* gm/ID sweep of {{ device }} at {{ corner }}, L = {{ length_um }} um, VBS = {{ vbs_v }} V
 .lib cornerMOSlv.lib {{ mos }}
 .temp {{ temp_c }}
 
 * Shared drain and gate, one device for each finger count
 VD d 0 0
 VG g 0 0
+VB b 0 {{ vbs_v }}
 {% for instance in instances -%}
-XM{{ instance.index }} d g 0 0 {{ device }} w={{ instance.w_um }}u l={{ length_um }}u ng={{ instance.fingers }}
+XM{{ instance.index }} d g 0 b {{ device }} w={{ instance.w_um }}u l={{ length_um }}u ng={{ instance.fingers }}
 {% endfor %}
 .control
 set num_threads=1

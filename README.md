@@ -32,12 +32,14 @@ The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, a
 | views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch` and their netlists `build/views/lna_core.spice` and `build/views/lna_input.spice`, from the committed record, and the spiral model `build/views/inductor2.spice` |
 | layout | `make layout` | `build/gds/lna_core.gds` and `build/gds/lna_input.gds`, from the committed record |
 | check-record | `make check-record` | nothing; refuses a committed record that breaks an invariant |
+| half check | `python -m yucsize halfcheck RECORD` | `build/halfcheck/<corner>/`; prints a record's half in ngspice beside the equation core at every corner |
+| estimates | `python -m yucsize.estimates --refresh` | `design/uwb_lna/estimates.yaml`, outside `make`, from the layout and extraction of the current tree |
 | extract | `make extract` | `build/extracted/lna_input.spice`, the klayout-pex extraction of the cell that holds spirals |
 | commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, the schematics `design/uwb_lna/lna_core.sch` and `design/uwb_lna/lna_input.sch`, their netlists in `cells/` and the model `models/inductor2.spice` |
 
 ### Device tables
 
-The sweep runs sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, each corner's MOS section and temperature taken from `specs/corners.yaml`. One deck covers one device type, corner and length, with one device for each finger count on a shared gate and drain, so there are 30 decks. They run side by side in processes of their own, one ngspice thread each, as many at a time as the cores this process may use. For the PMOS device the gate and drain voltages are negative, and the tables hold magnitudes.
+The sweep runs sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, each corner's MOS section and temperature taken from `specs/corners.yaml`. One deck covers one device type, corner, length and source-bulk voltage, with one device for each finger count on a shared gate and drain and the bulk held below the source, so there are 105 decks. They run side by side in processes of their own, one ngspice thread each, as many at a time as the cores this process may use. For the PMOS device the gate and drain voltages are negative, and the tables hold magnitudes.
 
 | Axis | Points |
 |---|---|
@@ -45,34 +47,74 @@ The sweep runs sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, each cor
 | VDS | 0 to 1.2 V in 50 mV steps |
 | L | 0.13, 0.18, 0.26, 0.5 and 1 um |
 | Fingers | 1, 4, 16, 64 and 128 of 2.5 um |
+| VSB | 0, 0.25, 0.5, 0.75 and 1 V (sg13_lv_nmos), 0 and 0.5 V (sg13_lv_pmos) |
 
-Each table stores the PSP model's operating-point outputs ids, gm, gds, vdss, cgs, cgd, cgg, cgsol, cgdol, sid, sig and cigid. The model's cgs, cgd and cgg are intrinsic only, so the lookup adds the overlaps (Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cgg = cgg + cgsol + cgdol). gdo is gds at VDS = 0 and the same VGS. The noise parameters follow Equations 5 and 6 of the reference paper on the fully optimized UWB receiver front end (Section 4.1): gamma = sid / (4kT gdo) and delta = 5 gdo sig / (4kT omega^2 cgs^2) with the intrinsic cgs. The model reports sig at 1 kHz, so the gate noise at f is sig (f / 1 kHz)^2. cigid is the magnitude of the gate-drain noise correlation, clipped to 0 to 1 and without a sign.
+Each table stores the PSP model's operating-point outputs ids, gm, gds, vdss, cgs, cgd, cgg, cgsol, cgdol, sid, sig, cigid, and the junctions cjd and cjs with the intrinsic bulk charge's share on drain and source, cbd and cbs. The model's cgs, cgd and cgg are intrinsic only, so the lookup adds the overlaps (Cgs = cgs + cgsol, Cgd = cgd + cgdol, Cgg = cgg + cgsol + cgdol). gdo is gds at VDS = 0 and the same VGS. The noise parameters follow Equations 5 and 6 of the reference paper on the fully optimized UWB receiver front end (Section 4.1): gamma = sid / (4kT gdo) and delta = 5 gdo sig / (4kT omega^2 cgs^2) with the intrinsic cgs. The model reports sig at 1 kHz, so the gate noise at f is sig (f / 1 kHz)^2. cigid is the magnitude of the gate-drain noise correlation, clipped to 0 to 1 and without a sign.
 
-`gmid.load(device, corner).at(vgs, vds, l, fingers)` interpolates linearly in all four axes. A point outside the grid is refused, never extrapolated. A missing, cut-short or garbled ngspice output, or a stored table that is missing, damaged or of another device, stops the step with the file named. The first sizing reads the VGS curve of 4 fingers at L = 0.13 um and VDS = 0.45 V from the tt table.
+`gmid.load(device, corner).at(vgs, vds, l, fingers, vsb)` interpolates linearly in all five axes, and `gmid.Slice` folds the length and finger axes first for the sizing's many lookups at one size. A point outside the grid is refused, never extrapolated. A missing, cut-short or garbled ngspice output, or a stored table that is missing, damaged or of another device, stops the step with the file named. The drain-bulk and source-bulk capacitance of an 88-finger device (cjd + cbd, cjs + cbs) agrees with an AC run with source, drain and bulk apart within 0.2 % at one bias per corner, M2's bias at VSB 0.47 V at ss_hot among them (40.57 and 56.10 fF at tt).
 
 In `tests/test_gmid.py`, the table's Cgg, Cgd and gm of an 88-finger device at an off-grid VGS agree with an AC Y-parameter run at 100 MHz within 0.1 % for both devices at every corner (for example sg13_lv_nmos at tt, 259.84 fF and 91.64 fF). The saturation current of a 10 x 0.13 um device at |VGS| = |VDS| = 1.2 V and 27 C lies inside the range of the kit's process specification (Sections 2.1 and 2.2) at mos_tt, mos_ss and mos_ff for sg13_lv_nmos (479, 382 and 581 uA/um against 380 to 600). For sg13_lv_pmos it does at mos_tt and mos_ff (203 and 261 uA/um against 170 to 270), and misses at mos_ss with 161 uA/um. That case stays in the tests as a listed miss, because the corner library is the kit's.
 
 The sizing record, the schematics, their netlists and the spiral model are generated and committed. `make size` writes the record under `build/views/` only, and `make views` and `make layout` read the committed record in `design/uwb_lna/`, never the tables, so a record patched by a sizing fault survives `make views layout extract` whatever the file times. Edit `yucsize/size.py` or the templates, never a committed view, then run `make commit-views` before you commit. Sign-off's `rebuilt` check compares each committed view with the one just built, and fails where you changed a generator without refreshing the committed copy. The sign-off configuration names the built netlist as the schematic of `lna_core`, so LVS always judges the layout against what the record gives.
 
-## The first sizing
+## Joint sizing
 
-M1 is sized at a gm/ID of 12 S/A for 2.55 mA per half. At this point the sweep gives 12.6 uA/um, so M1 is 88 fingers of 2.5 um (220 um). At 15 S/A the same current needs about 440 um, whose gate capacitance would use up most of the Ct that the input match needs. At 10 S/A gm falls by a sixth. The finger count is a multiple of 8, so each of the four common-centroid units has an even number of fingers. `make size` records a gm/ID of 12.3 S/A, gm of 31.4 mS and VGS of 0.551 V at tt. Every figure of the record is rounded to three significant figures, so that a rebuild on another machine writes the same text.
+`make size` sizes M1, M2, the replica loop and every passive of one half together over tt, ss_hot and ff_cold. A differential evolution search (seed 7, 60 generations of 110) takes M1's fingers (48 to 128, a multiple of 8) and length (0.13 or 0.18 um), M2's fingers and length, and Cex, Lg, Cc, Lp, Cp, LL and RL. Ls follows from omega_T Ls = Rs at tt, and Rg gives each gate a 7.5 ns time constant. Each device is looked up at its own bias with its junctions, M2 at its own source-bulk voltage, and M1's drain is where M2's gate-source voltage puts it under VDD. Each spiral is its inductor2 pi model at the geometry of greatest Q for its value, scaled from a library of 25 solved geometries during the search and solved exactly at the end. The search holds S11 below -12.5 dB and the gain above 17.5 dB at every corner, each with 0.3 dB to spare, keeps the gain within 4 dB over the band, and then seeks the least NF at ss_hot. The half current is the most that the supply target leaves, 5.4 mA less the 0.3 mA bias allotment over two halves, with 1 % kept for tracking. `make size` prints how many closed-form evaluations, spiral geometries and ngspice runs it used (7,827, 1,370 and 6 for the committed record, about 2 minutes on one core).
 
-| Device | W (um) | L (um) | Fingers | Notes |
+After the search, `make size` chooses the replica loop, simulates one half under it at each corner, scales Mb's current so that the highest corner sits just under the ceiling, and records the currents, M1's drain voltage and VB. Cbyp is then the largest of 1, 1.5, 2.2, 3.3, 4.7 and 6.8 pF whose start-up at ss_hot stays within 75 ns. The record holds every device on its own with its reason, each element with its band, the predicted figures at every corner, the NF shares at ss_hot, each spiral's geometry and the runs of the wiring estimates.
+
+| Device | W (um) | L (um) | Fingers | Role |
 |---|---|---|---|---|
-| M1 (each half) | 220 | 0.13 | 88 | four units of 22 fingers, ABBAABBA |
-| M2 (each half) | 220 | 0.13 | 88 | one PCell each, side by side |
+| M1 (each half) | 160 | 0.13 | 64 | input device, four units of 16 fingers, ABBAABBA |
+| M2 (each half) | 80 | 0.18 | 32 | cascode, gate on VCAS |
 | dummy | 5 | 0.13 | 2 | one at each end of the M1 row |
+| Mb | 5 | 0.13 | 2 | replica of M1, gate on VB |
+| Mbc | 2.5 | 0.18 | 1 | replica cascode, gate on VCAS, so Mb's drain follows M1's |
+| Mbk | 2.5 | 0.13 | 1 | start-up clamp from y to VB |
 
-`make size` also simulates one half at each corner: M1 and M2 as recorded, M1's gate fed by a diode-connected slice of four of its fingers that carries 2.55 mA / 22, and VCAS and the drain at the corner's VDD. The bias DAC is not drawn yet, so this replica stands in for it. The layout sizes its DC wires from the highest of these currents.
+| Element | Value | Element | Value |
+|---|---|---|---|
+| Lp | 1.68 nH (w 22, s 2.1, d 197.39 um, 2 turns) | Cp | 725 fF |
+| Cc | 2.99 pF | Lg | 2.67 nH (w 9, s 2.1, d 138.65 um, 3 turns) |
+| Cex | 264 fF | Ls | 680 pH (w 16, s 4, d 265.07 um, 1 turn) |
+| LL | 4.46 nH (w 11, s 2.1, d 223.46 um, 3 turns) | RL | 693 ohm |
+| Rg | 2.13 kohm | Cbyp | 1 pF |
+| Rlvl | 7.73 kohm | replica source, sink | 129.4 uA, 50 uA |
 
-| Corner | VDD (V) | Current of one half (mA) |
-|---|---|---|
-| tt | 1.2 | 2.65 |
-| ss_hot | 1.08 | 2.37 |
-| ff_cold | 1.32 | 2.88 |
+### Replica loop
 
-M1's drain sits at 0.60 V at tt against the replica's 0.54 V, so the half carries about 4 % more than 2.55 mA. The equation core replaces this first pick in a later release.
+A diode-connected replica runs at VDS = VGS while M1's drain sits one cascode VGS under VDD, so its current fell 11 % from tt to ss_hot. Mb's drain is therefore held by Mbc, a slice of M2 whose gate is on VCAS, and VB is the output of a loop. bias_dac5's output feeds node y, the top of Mbc, and a level-shift resistor Rlvl carries a fixed sink current from y down to VB, so y sits high enough above Mb's drain for Mbc to stay saturated. Mb then carries exactly the source less the sink, and M1 follows it through the finger ratio at every corner. Mbk, a diode from y to VB, is off once VB has settled and clamps y while VB charges. `replica.choose` sets Rlvl as the least that keeps y 25 mV above Mbc's drain plus its saturation voltage at every corner with each corner's rppd factor, and tries Mbc at M2's current density and at two and four times it, keeping the one that leaves y the most room under VDD. Until bias_dac5 is sized, ideal current sources stand in for its output and sink in every run of the sizing and the half check. The source and the mirror branch that feeds it, twice the source, count in the 0.3 mA allotment, so Mb is the largest of 4 and 2 fingers that fits.
+
+| Corner | Half current (mA) | M1 drain (V) | VB (V) | y under VDD (mV) |
+|---|---|---|---|---|
+| tt | 2.510 | 0.545 | 0.573 | 243 |
+| ss_hot | 2.481 | 0.405 | 0.609 | 50 |
+| ff_cold | 2.537 | 0.681 | 0.546 | 427 |
+
+The figures are `make size`'s operating-point runs of the committed record. The current stays within 1.2 % of tt, and with the currents of both halves and the allotment the block draws at most 5.37 mA. y sits only 50 mV under VDD at ss_hot, which bias_dac5's PMOS output must work in, so that stays open in `signoff/pending`. The start-up model integrates VB through the loop, with y solved at each step, and `tests/test_startup.py` holds it against a transient of the replica, VB and both gates at ss_hot within 10 %.
+
+### Predicted and checked figures
+
+`python -m yucsize halfcheck RECORD` builds one half of a record in ngspice at the three corners, with the kit's devices, the replica of the record and each spiral as `models/inductor2.spice`, recomputes the prediction from the record's sizes with the current equation core, and prints both beside the prediction stored in the record. It exits with 1 where S11 is more than 1 dB, the least gain more than 0.7 dB or the greatest NF more than 0.3 dB from the recomputed prediction. A record of an older kind (a diode replica, spirals as plain L and R at spiral_q) is built as it was sized. The figures below are from `python -m yucsize halfcheck design/uwb_lna/sizing.yaml` on the committed record, before any extraction.
+
+| Corner | Worst S11, ngspice / predicted (dB) | Least gain (dB) | Greatest gain (dB) | Greatest NF (dB) | Start-up of VB and the gates, predicted (ns) |
+|---|---|---|---|---|---|
+| tt | -12.38 / -12.08 | 18.72 / 18.65 | 25.14 / 24.83 | 3.19 / 3.32 | 82.3 |
+| ss_hot | -11.78 / -11.60 | 17.92 / 17.79 | 24.36 / 24.00 | 4.11 / 4.30 | 96.3 |
+| ff_cold | -11.83 / -12.65 | 19.43 / 19.41 | 25.82 / 25.56 | 2.31 / 2.41 | 69.6 |
+
+The record meets the gain target at every corner and the specification's S11, gain and NF limits, and misses four targets before extraction, each a row in `signoff/pending`: S11 by 0.9 dB at ss_hot, NF by 0.5 dB at ss_hot, the 4 dB flatness with 6.2 dB at tt, and the 75 ns start-up share with 96.3 ns at ss_hot. At ss_hot F - 1 is 1.69, of which M1's drain noise is 0.66, M2's 0.28, Lg 0.26, RL 0.16, Rg 0.09 and Cex 0.06. These figures replace the estimates in the Budgets section of the plan that rested on Q = 15 spirals and a diode replica: the half-circuit estimate, the tables of sizing aims and of S11 targets against NF, and the figures of the record of d1c72a1.
+
+The record of d1c72a1 is kept as a test case (`tests/cases/halfcheck/record_d1c72a1.yaml`). Its least gain agrees with ngspice within 0.24 dB at every corner with the junctions in the equation core, and misses by 1.49 to 2.19 dB with them taken out. Its worst S11 misses by 1.03 and 1.11 dB at tt and ff_cold, and the committed record's lies 0.82 dB off at ff_cold. The tables hold no transcapacitance (PSP's cdg is about 22 fF at M1's bias against 0.3 fF of intrinsic cgd), which is the likeliest part of that gap, so it stays open in `signoff/pending`.
+
+### Wiring estimates
+
+`design/uwb_lna/estimates.yaml` holds the capacitance on RFIN (cpad_f), on M1's gate net (cgnet_f) and on the output (cout_f) that the sizing adds to one half, each as parts that name the run they came from, without the spirals' own capacitance. `make size` reads it and never the output of a later step. After a layout change, refresh it outside `make` and size again:
+
+    make layout extract
+    python -m yucsize.estimates --refresh
+
+The committed file gives 103.6 fF on RFIN (a 60 fF pad estimate and 43.6 fF of lna_input's RFIN), 68.8 fF on the gate net (37.4 fF of lna_core's GP and 31.4 fF of lna_input's G) and 41.9 fF on the output (lna_core's OUTP), all from klayout-pex 2.5D on the layouts of commit 94e9cb2. The routes that only uwb_lna will draw are not counted yet.
 
 ## Noise equations
 
@@ -90,7 +132,7 @@ The paper prints Equation 7 as F = 1 + P / (gm Rs alpha). The small-signal circu
 
 The phase of the correlation c is fixed by the current directions. The drain noise current flows from drain to source beside gm vgs, the gate noise current flows from the source node into the gate node, and c = <i_g i_d*> / sqrt(<|i_g|^2> <|i_d|^2>). Equation 7 with its plus signs is what the minimized device model gives for c = +j0.4. The kit's PSP model reports only the magnitude (cigid), and its phase in this convention is the opposite, so `device.kit_correlation` sets c = -j cigid. The predicted NF uses the kit's own gamma, delta and c.
 
-The half-circuit model holds the 50 ohm source, Lp and Cp with their loss, the pad capacitance, Cc, Lg with its resistance, the gate-net capacitance, Rg and its noise, Cex, M1 (gm, gds, Cgs, Cgd, Cgb and its correlated drain and gate noise), Ls with its resistance, the cascode M2 and the load LL || RL with Cmix. Resistors are noisy at the corner's temperature, and the source term is taken at 290 K. Each loss, Rg, Cgd, Cgb, the pad and gate-net capacitance, the shunt resonator, Cc, the cascode's noise and c can be taken out, so that the reduction to Equation 7 runs the same code. The tables have no VSB axis and no junction capacitances, so the cascode is looked up at the VGS that carries its current, and Cdb and Csb are left out.
+The half-circuit model holds the 50 ohm source, Lp and Cp with their loss, the pad capacitance, Cc, Lg with its resistance, the gate-net capacitance, Rg and its noise, Cex, M1 (gm, gds, Cgs, Cgd, Cgb and its correlated drain and gate noise), Ls with its resistance, the cascode M2 and the load LL || RL with Cmix. Resistors are noisy at the corner's temperature, and the source term is taken at 290 K. Each device carries its junction capacitances, M2 at its own source-bulk voltage, and each spiral is its whole pi model with its series and substrate resistance noisy. Each loss, Rg, Cgd, Cgb, the junctions, the pad, gate-net and output capacitance, the shunt resonator, Cc, the cascode's noise and c can be taken out, so that the reduction to Equation 7 runs the same code.
 
 | Check | Test | Result in this release |
 |---|---|---|
@@ -119,30 +161,20 @@ The match and gain half of the equation core is `yucsize/equations/match.py`. It
 | `pair(...)` | Sdd11 and Scc11 of both halves with their Rg ends on VB, which carries Cbyp and Mb |
 | `omega_t_ls_error` | omega_T Ls / Rs - 1 with omega_T = gm / Ct |
 
-Until the inductor2 model splits a spiral's resistance into its DC and skin parts, the corner factor scales the whole resistance (1.34 at ss_hot and 0.67 at ff_cold).
+Each spiral enters as its inductor2 pi model at its geometry, folded to a series branch and a shunt at each end, with the DC part of its resistance scaled by the corner factor (1.34 at ss_hot and 0.67 at ff_cold) and the skin part by its square root. A record of an older kind, with no `network.spirals`, takes each spiral as L with the resistance of spiral_q.
 
 `yucsize/equations/startup.py` integrates the start-up from EN: the current into VB through optional lags for the DAC gate line and the PMOS mirror, VB with Cbyp, Mb from the table as a diode, and each gate charged through Rg. The start-up time is when the gain at f_tone, from `Match` at each gate voltage, last enters the 1 dB band about its settled value. `yucsize.measure` reads the same figure from a transient. It takes the output amplitude cycle by cycle, takes the settled amplitude from a second run that starts from the operating point, refuses a run shorter than 240 ns after EN, and gives no figure for a run that ends outside the 1 dB band.
 
-### Sizing the passives
-
-`make size` sizes the passives of one half after the devices. Ls follows from omega_T Ls = Rs at tt for each Ct. A differential evolution search (fixed seed and generation count) over the closed forms at tt, ss_hot and ff_cold sets Cex, Lg, Cc, Lp, Cp, LL and RL. It holds S11 below -12.5 dB and the gain above 17.5 dB at every corner, keeps the gain within 4 dB over the band, and then seeks the least NF at ss_hot. The spirals are taken at Q 15 and the MIM capacitors at Q 50 at 4 GHz, with 60 fF of pad on RFIN and 40 fF on the gate net. Rg gives each gate a 7.5 ns time constant. Cbyp is the largest of 2.2, 3.3, 4.7, 6.8 and 10 pF whose start-up at ss_hot stays within 75 ns, which leaves 25 ns of the 100 ns target to the DAC gate line and the PMOS mirror. Each element carries a band, from the margin of each figure to its target over the figure's slope, capped at 20 %, and Ls and Cex are also held to the 5 % of omega_T Ls = Rs. The record keeps the elements, the bands and the predicted figures under `network`.
-
-The committed record of this release (`make commit-views`) predicts:
-
-| Corner | Worst S11 (dB) | Gain (dB) | Start-up (ns) |
-|---|---|---|---|
-| tt | -14.02 | 18.35 to 21.58 | 59.0 |
-| ss_hot | -12.50 | 17.51 to 20.53 | 74.6 |
-| ff_cold | -12.63 | 19.00 to 22.46 | 47.3 |
-
-with Lp 2.34 nH, Cp 538 fF, Cc 2.18 pF, Lg 2.31 nH, Cex 376 fF, Ls 834 pH, LL 5.69 nH, RL 416 ohm, Rg 2.63 kohm and Cbyp 3.3 pF. The predicted NF at ss_hot is 4.59 dB, above the 3.8 dB target before extraction, so that row stays open in `signoff/pending`. S11 at ss_hot and the least gain at ss_hot sit on their targets, so their bands are one-sided.
+### Checks of the closed forms
 
 | Check | Test | Result in this release |
 |---|---|---|
-| Equations 3 and 4 re-derived from the small-signal circuit by sympy | `tests/test_match_sympy.py` | the nodal solution equals the core's forms with Cc, Cgd, gds and the cascode; with Cc infinite and Cgd zero Equation 3 comes back as printed, and with the paper's series load Equation 4; three wrong forms are told apart |
+| Equations 3 and 4 re-derived from the small-signal circuit by sympy | `tests/test_match_sympy.py` | the nodal solution equals the core's forms with Cc, Cgd, gds, the cascode and a shunt between Cc and Lg; with Cc infinite and Cgd zero Equation 3 comes back as printed, and with the paper's series load Equation 4; three wrong forms are told apart |
+| closed forms with spiral models and junctions against the nodal network | `tests/test_match_spirals.py` | Zin and gain agree to 1.5e-15 at tt and ss_hot with six sets of parts taken out |
 | closed forms against the nodal noise network | `tests/test_match.py` | gain and Sdd11 agree to 1e-9 |
 | S11 and gain against ngspice, test half circuit at tt | `tests/test_match_ngspice.py` | S11 at 4 GHz 0.264 at +174.5 deg against 0.242 at +178.5 deg, worst S11 -6.80 against -7.20 dB, complex S11 within 0.1 over the band; gain at 4 GHz 4.18 at +144.0 deg against 4.40 at +138.2 deg, least gain 9.49 against 9.65 dB; Ls up 30 % and Lg down 20 % move both in ngspice's sense; a doubled gain and S11 from conj(Zin) are caught |
-| start-up time against ngspice, test half circuit at ss_hot with Cbyp 5 pF | `tests/test_startup.py` | 55.30 ns predicted against 54.86 ns measured, within 25 %; half and double the prediction are caught |
+| start-up time against ngspice, test half circuit at ss_hot with Cbyp 5 pF | `tests/test_startup.py` | 55.79 ns predicted against 54.86 ns measured, within 25 %; half and double the prediction are caught |
+| start-up through the replica loop against a transient of the replica, VB and both gates at ss_hot | `tests/test_startup.py` | VB at 50 % and 90 % of its settled value at 19.28 and 46.46 ns predicted against 18.76 and 45.55 ns, each gate at 28.31 and 58.49 ns against 27.61 and 57.48 ns, within 10 %; 0.8 and 1.25 times the prediction are caught |
 | start-up measurement on exponential envelopes | `tests/test_startup_measure.py` | a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and is refused over a 250 ns run |
 | S11 at three corners (DR8) | `tests/test_match.py` | -13.28, -12.50 and -12.59 dB for the test record, worst at ss_hot whether listed first or last |
 | Cbyp scaled by 10 (DR11) | `tests/test_match.py` | Sdd11 moves by about 1e-14 dB, while Scc11 moves |
@@ -157,6 +189,7 @@ checks a sizing record against the invariants below, prints each with its figure
 
 | Invariant | Tolerance |
 |---|---|
+| both halves and the 0.3 mA bias allotment at every corner | at most 5.4 mA |
 | omega_T Ls = Rs at tt | 5 % |
 | Re(Zin) across 3.1 to 5 GHz at every corner | within the 0.519 to 1.925 Rs that S11 of -10 dB allows |
 | the predicted NF's code reduced to Equation 7 at every corner (losses, Rg, Cgd and the cascode's noise off, c = +j0.4, Ls at that corner's omega_T) | 1 % on F - 1 |
