@@ -95,7 +95,7 @@ The figures are `make size`'s operating-point runs of the committed record. The 
 
 ### Predicted and checked figures
 
-`python -m yucsize halfcheck RECORD` builds one half of a record in ngspice at the three corners, with the kit's devices, the replica of the record and each spiral as `models/inductor2.spice`, recomputes the prediction from the record's sizes with the current equation core, and prints both beside the prediction stored in the record. It exits with 1 where S11 is more than 1 dB, the least gain more than 0.7 dB or the greatest NF more than 0.3 dB from the recomputed prediction. A record of an older kind (a diode replica, spirals as plain L and R at spiral_q) is built as it was sized. The figures below are from `python -m yucsize halfcheck design/uwb_lna/sizing.yaml` on the committed record, before any extraction.
+`python -m yucsize halfcheck RECORD` builds one half of a record in ngspice at the three corners, with the kit's devices, the replica of the record and each spiral as `models/inductor2.spice`, recomputes the prediction from the record's sizes with the current equation core, and prints both beside the prediction stored in the record. It exits with 1 where S11 is more than 1 dB, the least gain more than 0.7 dB or the greatest NF more than 0.3 dB from the recomputed prediction. A record of an older kind (a diode replica, spirals as plain L and R at spiral_q) is built as it was sized. The figures below are from `python -m yucsize halfcheck design/uwb_lna/sizing.yaml` on the record of commit 0f3c3e1, before any extraction.
 
 | Corner | Worst S11, ngspice / predicted (dB) | Least gain (dB) | Greatest gain (dB) | Greatest NF (dB) | Start-up of VB and the gates, predicted (ns) |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The half-circuit model holds the 50 ohm source, Lp and Cp with their loss, the p
 | the device model at any X against Equation 7 + gn (X - Xopt)^2 | `tests/test_equation7.py` | agrees where the mismatch term is 43 to 84 % of F - 1 |
 | the kit's correlation, by a lone-device probe of M1 at 2.55 mA and 4 GHz | `tests/test_device_noise.py` | ngspice gives 4.24e-22, 4.82e-22 and 3.84e-22 A^2/Hz with the gate shorted, on 2.74 nH and on 58.5 fF; the model with c = -j cigid gives 4.16e-22, 4.56e-22 and 3.82e-22, and with the flipped phase the inductive and capacitive cases are 21 % and 19 % off |
 | the half-circuit code reduces to Equation 7 at tt, ss_hot and ff_cold | `tests/test_half_noise.py` | F - 1 of 0.0506, 0.0502 and 0.0537 from both |
-| the predicted NF against ngspice `.noise` of the same half circuit at tt | `tests/test_half_noise.py` | F - 1 of 0.739 against 0.761 at 4 GHz, and a band maximum of 3.13 dB against 3.17 dB; Lg is the largest share (29 %) and M1's drain noise the next (24 %) |
+| the predicted NF against ngspice `.noise` of the same half circuit at tt | `tests/test_half_noise.py` | F - 1 of 0.772 against 0.761 at 4 GHz, and a band maximum of 3.27 dB against 3.17 dB; at 3.1 GHz M1's drain noise is the largest share (32 %) and Lg the next (28 %) |
 | the cascade against hand calculations, and G doubled and halved | `tests/test_cascade.py` | each moves the cascade NF and IIP3 by 1.25 to 2.30 dB |
 | the NF measurement on a 6 dB pad at 85 C and -40 C | `tests/test_measure.py` | within 0.0001 dB of the analytic NF |
 
@@ -172,11 +172,11 @@ Each spiral enters as its inductor2 pi model at its geometry, folded to a series
 | Equations 3 and 4 re-derived from the small-signal circuit by sympy | `tests/test_match_sympy.py` | the nodal solution equals the core's forms with Cc, Cgd, gds, the cascode and a shunt between Cc and Lg; with Cc infinite and Cgd zero Equation 3 comes back as printed, and with the paper's series load Equation 4; three wrong forms are told apart |
 | closed forms with spiral models and junctions against the nodal network | `tests/test_match_spirals.py` | Zin and gain agree to 1.5e-15 at tt and ss_hot with six sets of parts taken out |
 | closed forms against the nodal noise network | `tests/test_match.py` | gain and Sdd11 agree to 1e-9 |
-| S11 and gain against ngspice, test half circuit at tt | `tests/test_match_ngspice.py` | S11 at 4 GHz 0.264 at +174.5 deg against 0.242 at +178.5 deg, worst S11 -6.80 against -7.20 dB, complex S11 within 0.1 over the band; gain at 4 GHz 4.18 at +144.0 deg against 4.40 at +138.2 deg, least gain 9.49 against 9.65 dB; Ls up 30 % and Lg down 20 % move both in ngspice's sense; a doubled gain and S11 from conj(Zin) are caught |
+| S11 and gain against ngspice, test half circuit at tt | `tests/test_match_ngspice.py` | S11 at 4 GHz 0.250 at +171.9 deg against 0.242 at +178.5 deg, worst S11 -6.86 against -7.20 dB, complex S11 within 0.1 over the band; gain at 4 GHz 4.32 at +138.7 deg against 4.40 at +138.2 deg, least gain 9.65 against 9.65 dB; Ls up 30 % and Lg down 20 % move both in ngspice's sense; a doubled gain and S11 from conj(Zin) are caught |
 | start-up time against ngspice, test half circuit at ss_hot with Cbyp 5 pF | `tests/test_startup.py` | 55.79 ns predicted against 54.86 ns measured, within 25 %; half and double the prediction are caught |
 | start-up through the replica loop against a transient of the replica, VB and both gates at ss_hot | `tests/test_startup.py` | VB at 50 % and 90 % of its settled value at 19.28 and 46.46 ns predicted against 18.76 and 45.55 ns, each gate at 28.31 and 58.49 ns against 27.61 and 57.48 ns, within 10 %; 0.8 and 1.25 times the prediction are caught |
 | start-up measurement on exponential envelopes | `tests/test_startup_measure.py` | a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and is refused over a 250 ns run |
-| S11 at three corners (DR8) | `tests/test_match.py` | -13.28, -12.50 and -12.59 dB for the test record, worst at ss_hot whether listed first or last |
+| S11 at three corners (DR8) | `tests/test_match.py` | -13.92, -13.58 and -13.20 dB for the test record, worst at ff_cold whether listed first or last |
 | Cbyp scaled by 10 (DR11) | `tests/test_match.py` | Sdd11 moves by about 1e-14 dB, while Scc11 moves |
 
 The test half circuit of the ngspice checks (`tests/cases/noise/half.yaml`) is not a matched design (Re(Zin) is about 29 ohm at 4 GHz), because it exists to hold the model against the simulator, not to meet the specification.
@@ -194,7 +194,7 @@ checks a sizing record against the invariants below, prints each with its figure
 | Re(Zin) across 3.1 to 5 GHz at every corner | within the 0.519 to 1.925 Rs that S11 of -10 dB allows |
 | the predicted NF's code reduced to Equation 7 at every corner (losses, Rg, Cgd and the cascode's noise off, c = +j0.4, Ls at that corner's omega_T) | 1 % on F - 1 |
 
-`tests/test_invariants.py` holds omega_T Ls at 1.051 and 0.949 Rs as refused and at 1.049 and 0.951 Rs as accepted, a record with Ls up 8 % and Cp tripled as refused for both reasons with both figures, and a missing, empty, garbled or incomplete record as unreadable with its file named.
+`tests/test_invariants.py` holds omega_T Ls at 1.051 and 0.949 Rs as refused and at 1.049 and 0.951 Rs as accepted, a record with Ls up 8 % and Cp tripled as refused for both reasons with both figures (and for the supply target, since that test record's diode replica draws 6.06 mA at ff_cold), the committed record as accepted, and a missing, empty, garbled or incomplete record as unreadable with its file named.
 
 ## Spiral model
 
@@ -251,11 +251,11 @@ The record's sizing of the network still takes every spiral at a Q of 15 at 4 GH
 | VCAS | Metal2 | M2 gates |
 | VSS | Metal1 | guard ring and substrate |
 
-In the `signoff run signoff/uwb_lna.toml` of this release, `lna_core` is clean in DRC, LVS (6 devices, 8 ports) and extraction, with an area of 2569.4 um2 and 406 fF of wiring capacitance.
+In the `signoff run signoff/uwb_lna.toml` of this release (`.ci/run` on a fresh clone of commit 0f3c3e1), `lna_core` is clean in DRC, LVS (6 devices, 8 ports) and extraction, with an area of 1947.2 um2 and 243.7 fF of wiring capacitance.
 
 ### Current density
 
-Every wire and cut array that carries DC current is sized from one half's highest current, 2.88 mA at ff_cold, against the limits at 105 C of the kit's process specification (Section 2.15, Maximum Current Densities).
+Every wire and cut array that carries DC current is sized from one half's highest current, 2.54 mA at ff_cold in the committed record, against the limits at 105 C of the kit's process specification (Section 2.15, Maximum Current Densities).
 
 | Layer | Limit |
 |---|---|
@@ -286,7 +286,7 @@ This runs `python -m yucsize.guard_ring build/gds/lna_core.gds`. The script find
 | G | TopMetal1 | Lg's far end, to M1's gate |
 | VSS | TopMetal1 | Lp, Cp, the substrate tap and each spiral's substrate terminal |
 
-The schematic uses the kit's `inductor.sym` with `device=inductor2`, with an instance format that leaves out `m=`, and the kit's `cap_cmim.sym`. In the `signoff run signoff/uwb_lna.toml` of this release, `lna_input` is clean in DRC and LVS (4 devices, 3 ports, extracted by the kit's KLayout deck for its inductor2), with an area of 287,440 um2 (359.91 by 798.65 um), and sign-off accepts the project's extraction with 556.3 fF of capacitance, against 123 fF that Magic finds when it takes the spirals as wires.
+The schematic uses the kit's `inductor.sym` with `device=inductor2`, with an instance format that leaves out `m=`, and the kit's `cap_cmim.sym`. In the `signoff run signoff/uwb_lna.toml` of this release, `lna_input` is clean in DRC and LVS (4 devices, 3 ports, extracted by the kit's KLayout deck for its inductor2), with an area of 248,332 um2, and sign-off accepts the project's extraction with 555.4 fF of capacitance (`.ci/run` on a fresh clone of commit 0f3c3e1). Magic, which takes the spirals as wires, found 123 fF in the lna_input of commit 94e9cb2, and sign-off holds the extraction to at least half of Magic's figure.
 
 ### Extraction
 
@@ -329,7 +329,7 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | guard ring deleted | `guard_ring_deleted.patch` skips the ring | `make layout` | `make check-guard-ring`, which prints `no guard ring` |
 | correlation sign flipped | `correlation_sign.patch` negates the 2\|c\| p alpha chi terms of Equation 7 | none | `make check-equation7`, which prints `Equation 7 disagrees with the minimized device model` |
 | correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
-| Ls halved in the record | `ls_halved_invariant.patch` halves Ls in the committed record | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` |
+| Ls halved in the record | `ls_halved_invariant.patch` halves Ls in the committed record, the element and its spiral's geometry together | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` |
 
 ## Repository
 
@@ -337,7 +337,7 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 |---|---|
 | `yucsize/` | the tool |
 | `specs/` | the block's YAML specification and corner list |
-| `design/uwb_lna/` | the sizing record and the xschem schematics |
+| `design/uwb_lna/` | the sizing record, the wiring estimates and the xschem schematics |
 | `cells/` | the committed SPICE netlists written by xschem, which sign-off compares with the built ones |
 | `models/` | the inductor2 pi model, written by `python -m yucsize.inductor` |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
