@@ -271,8 +271,8 @@ def test_broken_old_record_is_refused(tmp_path, change, message):
 
 @pytest.mark.parametrize("change, message", [
     (drop("devices", "Mbk"), "devices.Mbk"),
-    (put(2.5, "devices", "Mbc", "fingers"), "Mbc.fingers must be a whole number"),
-    (put(50.0, "bias", "replica", "source_ua"), "leaves Mb no current"),
+    (put(2.5, "devices", "Mbc", "fingers"), "devices.Mbc: fingers must be a whole number"),
+    (put(50.0, "bias", "replica", "source_ua"), "must be less than the source"),
     (drop("bias", "replica", "rlvl_ohm"), "bias.replica.rlvl_ohm"),
     (put("two", "network", "spirals", "ll", "turns"), "turns must be a whole number"),
     (drop("network", "spirals", "ls"), "network.spirals.ls"),
@@ -344,7 +344,7 @@ def test_new_record_deck_at_ss_hot():
 
 def test_loop_replica_carries_its_share_at_every_corner(tmp_path):
     item = halfcheck.circuit(new_record(), "record")
-    expected = item.replica["source_a"] - item.replica["sink_a"]
+    expected = item.replica.mb_current_a
     for name, corner in spec.load_corners().items():
         run = halfcheck.simulate(item, corner, tmp_path / name, RS_OHM, 1.5e-13)
         share = run.op["idb"] / expected - 1

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import yaml
 
-from yucsize import block, kit, passives, spec
+from yucsize import block, kit, spec
 from yucsize.equations import half, match
 from yucsize.errors import InputError
 

@@ -261,3 +261,23 @@ def test_diode_replica_is_refused_by_the_tracking_check(tmp_path):
     with pytest.raises(ValueError, match="moves past 3 % of tt") as caught:
         replica.tracking({name: point.id_a for name, point in points.items()})
     say(f"  refused: {caught.value}")
+
+
+# Choice of Mbc's density
+@pytest.mark.parametrize("rooms, expected", [
+    ({4: 0.036, 2: 0.053, 1: 0.074}, 1),
+    ({1: 0.074, 2: 0.053, 4: 0.036}, 1),
+    ({4: 0.080, 2: 0.053, 1: 0.074}, 4),
+    ({1: 0.074, 2: 0.053, 4: 0.080}, 4),
+    ({2: 0.05, 1: 0.05}, 2),
+])
+def test_roomiest_mbc_in_either_order(rooms, expected):
+    say(f"room under VDD {rooms}: Mbc of {replica.roomiest(rooms)} fingers")
+    assert replica.roomiest(rooms) == expected
+
+
+@pytest.mark.parametrize("rooms, words", [({}, "no Mbc tried"), ({4: float("nan")}, "must be a finite number"),
+                                          ({4: "36 mV"}, "must be a finite number")])
+def test_roomiest_refuses_no_or_garbled_room(rooms, words):
+    with pytest.raises(ValueError, match=words):
+        replica.roomiest(rooms)

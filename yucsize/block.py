@@ -6,7 +6,8 @@ from typing import NamedTuple
 
 from . import gmid, inductor, kit, spec
 from .equations import match
-from .equations.half import Elements
+from .equations.half import PARTS as HALF_PARTS
+from .equations.half import Elements, HalfCircuit
 from .errors import InputError
 from .record import RECORD
 
@@ -200,3 +201,15 @@ def half(data, corner_name, path=RECORD, folder=gmid.BUILD, values=None):
     except ValueError as error:
         raise InputError(path, str(error)) from None
     return Half(corner, match.at_corner(tt, corner), cbyp, m1, m2, mb)
+
+
+def prediction(data, corner_name, path=RECORD, folder=gmid.BUILD, without=()):
+    """The equation core's S11 and gain figures and its greatest NF of the recorded half at a corner.
+
+    without names parts to take out, each passed to the model that knows it.
+    """
+    without = frozenset(without)
+    item = half(data, corner_name, path, folder)
+    figures = match.Match(item.elements, item.m1, item.m2, without=without & match.PARTS).figures()
+    noise = HalfCircuit(item.elements, item.m1, item.m2, without=without & HALF_PARTS).predicted_nf_db()
+    return figures, noise

@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import block, gmid, inductor, kit, measure, ngspice, record, spec
+from . import block, gmid, inductor, kit, measure, ngspice, record, replica, spec
 from .equations import half, match
 from .errors import InputError
 
@@ -24,11 +24,6 @@ GRID_TOLERANCE = 1e-9
 # Figures held against the recomputed prediction, with their tolerances in dB
 TOLERANCES_DB = {"worst S11": 1.0, "least gain": 0.7, "greatest NF": 0.3}
 
-ELEMENTS = ("lp_h", "cp_f", "cc_f", "lg_h", "cex_f", "ls_h", "ll_h", "rl_ohm", "rg_ohm", "cbyp_f")
-ESTIMATES = ("cpad_f", "cgnet_f")
-MAY_BE_ZERO = {"cex_f", "cpad_f", "cgnet_f", "cout_f"}
-REPLICA_DEVICES = ("Mb", "Mbc", "Mbk")
-DEVICE_KEYS = ("model", "l_um", "w_um", "fingers")
 STORED = {"worst S11": "s11_worst_db", "least gain": "gain_least_db", "greatest gain": "gain_greatest_db"}
 STORED_NF = "nf_ss_hot_db"
 NF_CORNER = "ss_hot"
@@ -120,11 +115,9 @@ class Circuit:
 
     m1: dict
     m2: dict
-    replica: dict
+    replica: object
     values: dict
     spirals: dict | None
-    spiral_q: float | None
-    cout_f: float
 
 
 def entry(data, keys, path):
@@ -138,75 +131,21 @@ def entry(data, keys, path):
 
 
 def device(data, name, path):
-    """A device of the record as model, l_um, w_um and whole fingers."""
-    item = entry(data, ("devices", name), path)
-    if not isinstance(item, dict):
-        raise InputError(path, f"devices.{name} must be a mapping, not {item!r}")
-    missing = [key for key in DEVICE_KEYS if key not in item]
-    if missing:
-        raise InputError(path, f"devices.{name} lacks {', '.join(missing)}")
-    if item["model"] not in record.MODELS:
-        raise InputError(path, f"devices.{name}.model {item['model']!r} is not a device yucsize draws")
-    fingers = item["fingers"]
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise InputError(path, f"devices.{name}.fingers must be a whole number of at least 1, not {fingers!r}")
-    return {"model": item["model"], "l_um": block.number(path, f"devices.{name}.l_um", item["l_um"]),
-            "w_um": block.number(path, f"devices.{name}.w_um", item["w_um"]), "fingers": fingers}
-
-
-def replica(data, m1, path):
-    """The bias replica of the record: the loop of a new record or the diode of an old one."""
-    bias = entry(data, ("bias",), path)
-    if isinstance(bias, dict) and "replica" in bias:
-        values = {key: block.number(path, f"bias.replica.{key}", entry(data, ("bias", "replica", key), path),
-                                    zero=key == "sink_ua") for key in ("source_ua", "sink_ua", "rlvl_ohm")}
-        if not values["source_ua"] > values["sink_ua"]:
-            raise InputError(path, f"bias.replica sources {values['source_ua']:g} uA and sinks "
-                                   f"{values['sink_ua']:g} uA, which leaves Mb no current")
-        devices = {name.lower(): device(data, name, path) for name in REPLICA_DEVICES}
-        return {"kind": "loop", **devices, "source_a": values["source_ua"] * 1e-6, "sink_a": values["sink_ua"] * 1e-6,
-                "rlvl_ohm": values["rlvl_ohm"]}
-
-    # Diode-connected slice of M1 fed its share of the core current
-    fingers = entry(data, ("bias", "half", "replica_fingers"), path)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= m1["fingers"]:
-        raise InputError(path, f"bias.half.replica_fingers must be a whole number from 1 to M1's {m1['fingers']}, "
-                               f"not {fingers!r}")
-    current = block.number(path, "bias.M1.id_ma", entry(data, ("bias", "M1", "id_ma"), path)) * 1e-3
-    mb = {**m1, "w_um": m1["w_um"] / m1["fingers"] * fingers, "fingers": fingers}
-    return {"kind": "diode", "mb": mb, "iref_a": current * fingers / m1["fingers"]}
-
-
-def spirals(data, path):
-    """Each spiral's geometry when the record gives them, else None."""
-    network = entry(data, ("network",), path)
-    if not isinstance(network, dict) or "spirals" not in network:
-        return None
-    return {name: inductor.from_record(data, name, path) for name in inductor.SPIRALS}
+    """A device of the record as model, l_um, w_um and fingers."""
+    size = block.size(data, name, path)
+    if size.w_um is None:
+        raise InputError(path, f"has no devices.{name}.w_um")
+    return size._asdict()
 
 
 def circuit(data, path):
-    """The half's devices, replica and passives at tt from a loaded record."""
+    """The half's devices, replica and passives at tt from a loaded record, read as the equation core reads them."""
     try:
         kit.require(data.get("kit"))
     except InputError as error:
         raise InputError(path, error.problem) from None
     m1, m2 = device(data, "M1", path), device(data, "M2", path)
-    values = {}
-    for group, keys in (("elements", ELEMENTS), ("estimates", ESTIMATES)):
-        for key in keys:
-            values[key] = block.number(path, f"network.{group}.{key}", entry(data, ("network", group, key), path),
-                                       key in MAY_BE_ZERO)
-    for key in ("mim_q", "q_frequency_hz"):
-        values[key] = block.number(path, f"network.losses.{key}", entry(data, ("network", "losses", key), path))
-    geometries = spirals(data, path)
-    spiral_q = None
-    if geometries is None:
-        spiral_q = block.number(path, "network.losses.spiral_q", entry(data, ("network", "losses", "spiral_q"), path))
-    estimates = entry(data, ("network", "estimates"), path)
-    cout = estimates.get("cout_f", 0.0) if isinstance(estimates, dict) else 0.0
-    cout = block.number(path, "network.estimates.cout_f", cout, zero=True)
-    return Circuit(m1, m2, replica(data, m1, path), values, geometries, spiral_q, cout)
+    return Circuit(m1, m2, replica.Circuit.from_record(data, path), block.network(data, path), block.spirals(data, path))
 
 
 def stored_prediction(data, corners, path):
@@ -252,24 +191,14 @@ def render(item, corner, rs_ohm, cmix_f):
 
     def coil(name):
         if item.spirals is not None:
-            instance = " ".join(f"{key}={value}" for key, value in item.spirals[name].instance().items())
+            instance = " ".join(f"{key}={value}" for key, value in item.spirals[name].geometry.instance().items())
             return {"instance": instance}
         henry = values[inductor.SPIRALS[name]]
-        return {"instance": None, "l_h": spice(henry), "r_ohm": spice(omega_q * henry / item.spiral_q * spiral_factor)}
+        return {"instance": None, "l_h": spice(henry), "r_ohm": spice(omega_q * henry / values["spiral_q"] * spiral_factor)}
 
     def mos(size):
         return {"model": size["model"], "l_um": f"{size['l_um']:g}", "w_um": f"{size['w_um']:g}",
                 "fingers": size["fingers"]}
-
-    bias = dict(item.replica)
-    for name in ("mb", "mbc", "mbk"):
-        if name in bias:
-            bias[name] = mos(bias[name])
-    for name in ("source_a", "sink_a", "iref_a"):
-        if name in bias:
-            bias[name] = spice(bias[name])
-    if "rlvl_ohm" in bias:
-        bias["rlvl_ohm"] = spice(bias["rlvl_ohm"] * rppd)
 
     low, high = half.band()
     environment = Environment(loader=FileSystemLoader(gmid.TEMPLATES), undefined=StrictUndefined,
@@ -283,9 +212,9 @@ def render(item, corner, rs_ohm, cmix_f):
         cex=capacitor(values["cex_f"]) if values["cex_f"] > 0 else None,
         cpad_f=spice(values["cpad_f"]) if values["cpad_f"] > 0 else None,
         cgnet_f=spice(values["cgnet_f"]) if values["cgnet_f"] > 0 else None,
-        cout_f=spice(item.cout_f) if item.cout_f > 0 else None, cmix_f=spice(cmix_f),
+        cout_f=spice(values["cout_f"]) if values["cout_f"] > 0 else None, cmix_f=spice(cmix_f),
         rg_ohm=spice(values["rg_ohm"] * rppd), rl_ohm=spice(values["rl_ohm"] * rppd),
-        m1=mos(item.m1), m2=mos(item.m2), replica=bias,
+        m1=mos(item.m1), m2=mos(item.m2), replica=item.replica.deck_values(corner),
         points=half.BAND_POINTS, f_low_hz=spice(low), f_high_hz=spice(high), output=OUTPUT, op_output=OP_OUTPUT)
 
 
@@ -352,11 +281,7 @@ def split_parts(without):
 
 def predict(data, corner, path, tables, parts):
     """The figures of the equation core at a corner from the record's sizes."""
-    match_parts, noise_parts = parts
-    item = block.half(data, corner, path, tables)
-    grid = half.band_grid()
-    figures = match.Match(item.elements, item.m1, item.m2, without=match_parts).figures(grid)
-    noise = half.HalfCircuit(item.elements, item.m1, item.m2, without=noise_parts).predicted_nf_db()
+    figures, noise = block.prediction(data, corner, path, tables, parts[0] | parts[1])
     return Figures(*figures.worst_s11, *figures.least_gain, *figures.greatest_gain, noise.nf_db, noise.frequency_hz)
 
 
@@ -385,8 +310,9 @@ def check(path, tables=gmid.BUILD, runs=RUNS, without=()):
     specification = spec.load_spec()
     rs_ohm = block.source_ohm(specification)
     cmix_f = float(specification["load"]["cmix_f"])
-    say(f"half of {path}: {item.replica['kind']} replica, spirals "
-        f"{'as inductor2' if item.spirals is not None else f'as L and R at Q {item.spiral_q:g}'}")
+    kind = "diode" if isinstance(item.replica, replica.Diode) else "loop"
+    spirals = "as inductor2" if item.spirals is not None else f"as L and R at Q {item.values['spiral_q']:g}"
+    say(f"half of {path}: {kind} replica, spirals {spirals}")
     for model, taken in zip(("match and gain", "noise"), parts):
         if taken:
             say(f"  taking {', '.join(sorted(taken))} out of the {model} prediction")

@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from . import block, gmid, inductor, kit, spec
+from . import block, gmid, inductor, spec
 from .equations import half, match, startup
 
 # Targets before extraction at every corner, and the specification's limits

@@ -181,12 +181,16 @@ class Diode:
             m1 = data["devices"]["M1"]
             fingers = data["bias"]["half"]["replica_fingers"]
             core_a = float(data["bias"]["M1"]["id_ma"]) * 1e-3
-            mb = slice_of(m1, fingers)
-            current = core_a * fingers / m1["fingers"]
-        except (KeyError, TypeError, ValueError, ZeroDivisionError):
+        except (KeyError, TypeError, ValueError):
             raise InputError(path, "has neither bias.replica nor the diode replica's bias.half.replica_fingers "
                                    "and bias.M1.id_ma") from None
-        return cls(mb, startup.positive_value("diode current", current))
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= m1["fingers"]:
+            raise InputError(path, f"bias.half.replica_fingers must be a whole number from 1 to M1's "
+                                   f"{m1['fingers']}, not {fingers!r}")
+        try:
+            return cls(slice_of(m1, fingers), startup.positive_value("diode current", core_a * fingers / m1["fingers"]))
+        except ValueError as error:
+            raise InputError(path, f"the diode replica: {error}") from None
 
     def deck_values(self, corner):
         return {"diode": True, "source_a": f"{self.current_a:.9g}", **self.mb.netlist("mb")}
@@ -336,6 +340,15 @@ def supply_room(state, vdd_v):
     return vdd_v - state.y_v
 
 
+def roomiest(rooms):
+    """The Mbc finger count whose y has the most room under VDD; the larger count wins a tie."""
+    if not rooms:
+        raise ValueError("no Mbc tried holds its margin at every corner")
+    for fingers, room in rooms.items():
+        finite_number(f"room under VDD with Mbc of {fingers} fingers", room)
+    return max(rooms, key=lambda fingers: (rooms[fingers], fingers))
+
+
 def level(tables_by_corner, parts, mb_current, sink_a, corners):
     """The least Rlvl, rounded up, that holds Mbc its margin at every corner, with the settled states there."""
 
@@ -412,9 +425,7 @@ def choose(tables_by_corner, m1, m2, target_a, mb_fingers, sink_a=SINK_A, corner
         print(f"  Mbc of {mbc_fingers} fingers: Rlvl {circuit.rlvl_ohm:g} ohm, y at least {room * 1e3:.0f} mV under "
               f"VDD", flush=True)
         tried[mbc_fingers] = (room, circuit, settled)
-    if not tried:
-        raise ValueError("no Mbc tried holds its margin at every corner")
-    mbc_fingers = max(tried, key=lambda fingers: (tried[fingers][0], fingers))
+    mbc_fingers = roomiest({fingers: entry[0] for fingers, entry in tried.items()})
     _, circuit, settled = tried[mbc_fingers]
 
     binding = min(settled, key=lambda name: headroom(settled[name]))

@@ -1,13 +1,12 @@
 """Sizing record."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 from . import block, estimates, gmid, inductor, kit, passives, replica, spec
 from . import record as sizing
-from .equations import half, match, startup
+from .equations import startup
 from .errors import InputError
 
 DUMMY_FINGERS = 2
@@ -136,11 +135,10 @@ def predictions(data, folder):
     s11, least, greatest = {}, {}, {}
     nf = None
     for name in passives.CORNERS:
-        item = block.half(data, name, folder=folder)
-        figures = match.Match(item.elements, item.m1, item.m2).figures()
+        figures, noise = block.prediction(data, name, folder=folder)
         s11[name], least[name], greatest[name] = figures.worst_s11[0], figures.least_gain[0], figures.greatest_gain[0]
         if name == "ss_hot":
-            nf = half.HalfCircuit(item.elements, item.m1, item.m2).predicted_nf_db()
+            nf = noise
     return s11, least, greatest, nf
 
 
@@ -244,7 +242,7 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
         "reasons": {**REASONS, "replica": replica_reasons},
     }
     values["cbyp_f"] = passives.CBYP_VALUES_F[0]
-    data["network"] = network_section(values, figures_in, spirals, sizer, [])
+    data["network"] = network_section(values, figures_in, spirals, sizer)
     bias_corners = []
     for name in passives.CORNERS:
         item = block.half(data, name, folder=tables_folder)
@@ -254,8 +252,7 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
     print("sizing Cbyp from the start-up through the replica loop", flush=True)
     model = Startup(data, tables_folder)
     values["cbyp_f"] = passives.size_cbyp(model)
-    data["network"] = network_section(values, figures_in, spirals, sizer, bias_corners)
-    model = Startup(data, tables_folder)
+    data["network"]["elements"]["cbyp_f"] = values["cbyp_f"]
     ready = {name: model.ready_s(name, values["cbyp_f"]) for name in passives.CORNERS}
     for name, value in ready.items():
         print(f"  {name}: start-up {value * 1e9:.1f} ns with Cbyp {values['cbyp_f'] * 1e12:.3g} pF", flush=True)
@@ -287,7 +284,6 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
         "startup_ns": {name: rounded(value * 1e9, 1) for name, value in ready.items()},
         "time_constants_ss_hot_ns": {name: rounded(value * 1e9, 2) for name, value in constants.items()},
     }
-    network["spirals"] = spiral_section(spirals, sizer.corner_settings)
 
     # Check the supply budget at every corner
     totals, past = passives.budget(data["bias"]["half"]["id_ma"], allotment_a * 1e3)
@@ -298,18 +294,15 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
     return data
 
 
-def network_section(values, figures_in, spirals, sizer, corners):
-    """The record's network section: elements, estimates with their runs, and the MIM loss."""
-    section = {
+def network_section(values, figures_in, spirals, sizer):
+    """The record's network section: elements, estimates with their runs, the MIM loss and the spirals."""
+    return {
         "elements": {key: values[key] for key in block.NETWORK["elements"]},
         "estimates": {key: values[key] for key in ("cpad_f", "cgnet_f", "cout_f")},
         "losses": {key: values[key] for key in ("mim_q", "q_frequency_hz")},
+        "estimate_runs": dict(figures_in.runs),
+        "spirals": spiral_section(spirals, sizer.corner_settings),
     }
-    section["estimate_runs"] = dict(figures_in.runs)
-    section["spirals"] = spiral_section(spirals, sizer.corner_settings) if corners else {
-        name: {"w_um": spiral.geometry.w_um, "s_um": spiral.geometry.s_um, "d_um": spiral.geometry.d_um,
-               "turns": spiral.geometry.turns} for name, spiral in spirals.items()}
-    return section
 
 
 def main(argv=None):

@@ -59,16 +59,16 @@ COUT out 0 {{ cout_f }}
 {%- endif %}
 
 * Bias replica on VB with Cbyp, ideal sources standing in for bias_dac5
-{%- if replica.kind == "loop" %}
+{%- if not replica.diode %}
 ISOURCE vdd y {{ replica.source_a }}
 ISINK vb 0 {{ replica.sink_a }}
-XMB xb vb 0 0 {{ replica.mb.model }} w={{ replica.mb.w_um }}u l={{ replica.mb.l_um }}u ng={{ replica.mb.fingers }}
-XMBC y vdd xb 0 {{ replica.mbc.model }} w={{ replica.mbc.w_um }}u l={{ replica.mbc.l_um }}u ng={{ replica.mbc.fingers }}
+XMB xb vb 0 0 {{ m1.model }} w={{ replica.mb_w_um }}u l={{ replica.mb_l_um }}u ng={{ replica.mb_fingers }}
+XMBC y vdd xb 0 {{ m1.model }} w={{ replica.mbc_w_um }}u l={{ replica.mbc_l_um }}u ng={{ replica.mbc_fingers }}
 RLVL y vb {{ replica.rlvl_ohm }}
-XMBK y y vb 0 {{ replica.mbk.model }} w={{ replica.mbk.w_um }}u l={{ replica.mbk.l_um }}u ng={{ replica.mbk.fingers }}
+XMBK y y vb 0 {{ m1.model }} w={{ replica.mbk_w_um }}u l={{ replica.mbk_l_um }}u ng={{ replica.mbk_fingers }}
 {%- else %}
-IREF vdd vb {{ replica.iref_a }}
-XMB vb vb 0 0 {{ replica.mb.model }} w={{ replica.mb.w_um }}u l={{ replica.mb.l_um }}u ng={{ replica.mb.fingers }}
+IREF vdd vb {{ replica.source_a }}
+XMB vb vb 0 0 {{ m1.model }} w={{ replica.mb_w_um }}u l={{ replica.mb_l_um }}u ng={{ replica.mb_fingers }}
 {%- endif %}
 {{- mim("CBYP", "vb", "0", cbyp) }}
 
@@ -82,7 +82,7 @@ option numdgt=12
 op
 let id1 = @n.xm1.n{{ m1.model }}[ids]
 let id2 = @n.xm2.n{{ m2.model }}[ids]
-let idb = @n.xmb.n{{ replica.mb.model }}[ids]
+let idb = @n.xmb.n{{ m1.model }}[ids]
 let vb = v(vb)
 let vg = v(g)
 let vx = v(x)
