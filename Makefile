@@ -12,13 +12,16 @@ ESTIMATES := design/uwb_lna/estimates.yaml
 NETLIST := $(BUILT)/lna_core.spice
 INPUT_NETLIST := $(BUILT)/lna_input.spice
 MODEL := $(BUILT)/inductor2.spice
+BLOCK_NETLIST := $(BUILT)/uwb_lna.spice
+BENCHES := op sp ac noise
+DECKS := $(BENCHES:%=$(BUILT)/%.sp)
 GDS := build/gds/lna_core.gds
 INPUT_GDS := build/gds/lna_input.gds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise check-record test clean
+.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise check-record compare test clean
 
 all: env sweep size views layout extract
 
@@ -46,9 +49,9 @@ $(SIZED): $(TABLES) $(SOURCES) specs/corners.yaml specs/uwb_lna.yaml $(ESTIMATES
 	$(PY) -m yucsize.size --tables $(dir $(TABLES)) --estimates $(ESTIMATES) --out $@
 
 # Write schematics and netlists from the committed record, never from the tables
-views: $(NETLIST) $(INPUT_NETLIST) $(MODEL)
+views: $(NETLIST) $(INPUT_NETLIST) $(BLOCK_NETLIST) $(DECKS) $(MODEL)
 
-$(NETLIST) $(INPUT_NETLIST) &: $(RECORD) $(VENV)/.done $(SOURCES)
+$(NETLIST) $(INPUT_NETLIST) $(BLOCK_NETLIST) $(DECKS) &: $(RECORD) $(VENV)/.done $(SOURCES) specs/uwb_lna.yaml
 	$(PY) -m yucsize.views --record $(RECORD) --out $(BUILT)
 
 # Write the spiral model from its formulas
@@ -63,6 +66,10 @@ commit-views: size
 	cp $(NETLIST) cells/lna_core.spice
 	cp $(BUILT)/lna_input.sch design/uwb_lna/lna_input.sch
 	cp $(INPUT_NETLIST) cells/lna_input.spice
+	cp $(BUILT)/symbols/lna_core.sym $(BUILT)/symbols/lna_input.sym $(BUILT)/uwb_lna.sch design/uwb_lna/
+	cp $(BLOCK_NETLIST) cells/uwb_lna.spice
+	mkdir -p benches
+	cp $(DECKS) benches/
 	cp $(MODEL) models/inductor2.spice
 
 # Draw the layouts
@@ -96,10 +103,15 @@ check-device-noise: $(VENV)/.done $(TABLES)
 check-record: $(VENV)/.done $(TABLES)
 	$(PY) -m yucsize check $(RECORD)
 
+# Hold sign-off's schematic figures against the record's predictions
+compare: $(VENV)/.done
+	$(PY) -m yucsize compare $(RECORD)
+
 test: $(VENV)/.done
 	@start=$$(date +%s); $(MAKE) --no-print-directory check-record; status=$$?; echo "check-record took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/uwb_lna.toml; status=$$?; echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory compare; status=$$?; echo "compare took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

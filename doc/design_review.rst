@@ -21,25 +21,25 @@ First review of the plan
      - With RFIN held at VB through Lp, 50 ohm ports to ground pull VB to a few mV and M1 carries almost nothing. Outputs at VDD drive tens of mA into DC-coupled ports.
      - high
      - Lp to VSS, a series MIM Cc in the series branch, each gate fed from VB through Rg, and AC-coupled output ports in the benches.
-     - Not built yet. The operating-point checks of VB and port DC current come with the benches (``yucsize:review:DR1``).
+     - In part. Every bench of ``signoff run`` (op, sp, ac and noise, at tt, ss_hot and ff_cold and on 40 mismatch samples of ac) writes VB and the DC current into RFINP, RFINN, OUTP, OUTN, EN and D0 to D4 through 0 V sense sources, and ``python -m yucsize.bench`` fails the run when VB lies more than 5 % from VB of a reference copy of the block terminated as in the op bench, or when any port carries more than 1 uA. In the sign-off run of this release VB was 0.5726, 0.6089 and 0.5454 V and no port carried current. ``tests/test_bench.py`` holds the check at 4.99 % and 5.01 % of VB in both directions and at 0.999 and 1.001 uA of either sign. The startup bench, which must run with ground-referenced source ports, is not built yet (``yucsize:review:DR1``).
    * - DR2
      - NF bench source at 317 K
      - ngspice adds TNOM to a resistor's instance temp, so the source sits at 317 K and F - 1 reads low by 290/317. A block at 5.27 dB reads 5.0 dB.
      - medium
      - Noiseless source resistors and F = 1 + input-referred noise / (4 k 290 Rs).
-     - ``tests/test_measure.py`` runs a 6 dB resistive pad with a noiseless source and load in ngspice and measures it with ``yucsize.measure``. The NF agrees with the pad's analytic NF, 1 + (T / 290 K) (1 / Ga - 1), to better than 0.0001 dB at 85 C (6.7033 dB) and at -40 C (5.3099 dB). The same pad read as output noise over the source's own output noise, with a noisy source at 85 C, gives 5.9994 dB, 0.70 dB off, which the test also shows. The noise bench that uses the measurement is not built yet.
+     - ``tests/test_measure.py`` runs a 6 dB resistive pad with a noiseless source and load in ngspice and measures it with ``yucsize.measure``, and ``tests/test_bench.py`` runs a differential 6 dB pad through the noise bench of uwb_lna and its measurement. The NF agrees with the pad's analytic NF, 1 + (T / 290 K) (1 / Ga - 1), to better than 0.0001 dB at 85 C (6.7033 dB) and at -40 C (5.3099 dB). The same pad read as output noise over the source's own output noise, with a noisy source at 85 C, gives 5.9994 dB, 0.70 dB off, which the test also shows. The differential pad through the noise bench reads 6.7033 dB and 5.3099 dB against the same analytic values. The noise bench takes noiseless source resistors and ``sqrnoise``, which ``tests/test_views.py`` checks in the rendered deck.
    * - DR3
      - M1 width cut survives a derived replica
      - With Mb derived from M1, cutting M1 also cuts Mb, the current density holds and gain and NF barely move.
      - medium
      - The record holds Mb on its own, and the fault cuts M1 to a quarter with Mb unchanged.
-     - Not built yet. The record already holds every device on its own (M1, M2 and the dummy in this release, checked by ``tests/test_size.py``). The two fault entries wait for Mb and the benches (``yucsize:review:DR3``).
+     - The record holds every device on its own, Mb included (``tests/test_size.py``). The ``m1_width_cut_gain`` and ``m1_width_cut_nf`` faults cut M1 from 64 to 24 fingers in the committed record with the replica unchanged, rebuild with ``make views layout extract``, and must fail ``spec:gain/schematic`` and ``spec:nf/schematic``. ``signoff run`` reports both caught. On a patched copy the schematic's least gain fell to 11.17, 10.87 and 11.44 dB and its greatest NF rose to 4.48, 5.09 and 3.73 dB at tt, ss_hot and ff_cold, so the NF entry is caught at ss_hot alone. Both entries move to the extracted item once uwb_lna is drawn.
    * - DR4
      - Ls halved lands at the S11 edge
      - omega_T Ls falls to 25 ohm, and in one sizing S11 missed by only 0.19 dB at one corner, so a sizing with more margin passes.
      - medium
      - A second fault entry that re-checks omega_T Ls = Rs on the rebuilt record.
-     - In part. The ``ls_halved_invariant`` fault halves Ls in the committed record, and ``signoff run`` must report it caught by ``make check-record``, which runs ``python -m yucsize check`` and prints ``broken: omega_T Ls = Rs at tt``. The ``ls_halved_s11`` fault waits for the sp bench on the extracted uwb_lna (``yucsize:review:DR4``).
+     - In part. Both entries plant ``tests/faults/ls_halved.patch``, which halves Ls in the committed record. ``ls_halved_invariant`` is caught by ``make check-record``, which runs ``python -m yucsize check`` and prints ``broken: omega_T Ls = Rs at tt``. ``ls_halved_s11`` must fail ``spec:s11/schematic``, but the clean schematic already misses S11 at ff_cold (-9.15 dB), so sign-off cannot judge the entry and it stands as a miss. With the patch the schematic misses S11 at every corner (-8.91 dB at best and -7.58 dB at ff_cold, from ``signoff sim`` on a patched copy), against -11.16 and -13.63 dB at tt and ss_hot without it (``yucsize:review:DR4``).
    * - DR5
      - Correlation sign flip is invisible
      - Flipping the 2|c|p alpha chi term moves F by 0.19 % at p = 0.55, inside the 1 % tolerance.
@@ -63,13 +63,13 @@ First review of the plan
      - A network sized at tt to -14.1 dB reads -10.3 dB at ff_cold, and per-parameter bands can break omega_T Ls = Rs jointly.
      - medium
      - An S11 target of -12.5 dB at every corner before extraction, Ct set by the band match first, and the invariants held as constraints in refinement.
-     - In part. ``tests/test_match.py::test_s11_at_three_corners`` takes the S11 of one input network (the record in ``tests/cases/invariants/``) from the equation core at tt, ss_hot and ff_cold, with each corner's device table, MIM, rppd and spiral values, and reports the worst corner whether it is listed first or last (-13.28, -12.50 and -12.59 dB, worst at ss_hot). ``make size`` holds S11 below -12.5 dB at all three corners, and ``tests/test_size.py`` holds a fresh record to that target and to the invariants. The refinement and the schematic sp bench at three corners are not built yet (``yucsize:review:DR8``).
+     - In part. ``tests/test_match.py::test_s11_at_three_corners`` takes the S11 of one input network (the record in ``tests/cases/invariants/``) from the equation core at tt, ss_hot and ff_cold, with each corner's device table, MIM, rppd and spiral values, and reports the worst corner whether it is listed first or last (-13.28, -12.50 and -12.59 dB, worst at ss_hot). The sp bench of ``signoff run`` takes the block's schematic at all three corners. In this release ff_cold is its worst corner, -9.15 dB at 3.1 GHz against -11.16 dB at tt and -13.63 dB at ss_hot, because the schematic holds none of the wiring capacitance that the sizing counts (``uwb_lna:spec:s11/schematic``). The sizing aims for S11 below -12.5 dB at every corner, and ``tests/test_size.py`` keeps the committed record's miss of that target as a strict xfail. The refinement is not built yet (``yucsize:review:DR8``).
    * - DR9
      - No step writes the extracted netlist
      - Sign-off simulates a cell with inductors only from its ``extracted`` netlist, which no step wrote, so every uwb_lna row fails on a fresh clone.
      - high
      - ``yucsize.extract`` runs klayout-pex after the layout, and every sizing fault builds with ``make views layout extract``.
-     - In part. ``make extract`` runs ``python -m yucsize.extract``, klayout-pex 2.5D, on ``lna_input`` after ``make layout``, so a fresh clone in CI has ``build/extracted/lna_input.spice`` before ``signoff run``, which accepts it (556.3 fF of capacitance against 123 fF in Magic's extraction). Every fault whose build is ``make views layout extract`` now extracts ``lna_input`` again. The extraction of ``uwb_lna`` and the ``ls_halved_s11`` fault wait for the block (``yucsize:review:DR9``).
+     - In part. ``make extract`` runs ``python -m yucsize.extract``, klayout-pex 2.5D, on ``lna_input`` after ``make layout``, so a fresh clone in CI has ``build/extracted/lna_input.spice`` before ``signoff run``, which accepts it (556.3 fF of capacitance against 123 fF in Magic's extraction). Every fault whose build is ``make views layout extract`` now extracts ``lna_input`` again. The extraction of ``uwb_lna`` waits for its layout, and the sizing faults judge the schematic until then (``yucsize:review:DR9``).
    * - DR10
      - CI budget booked to the wrong steps
      - The budget summed to exactly 60 minutes with no reserve, gave 12 minutes to checks of about 20 s, and left refinement unbounded.
@@ -81,7 +81,7 @@ First review of the plan
      - VB is shared by both halves, so it is a virtual ground for the differential signal and Cbyp cannot move Sdd11. Sizing it as a series reactance gives 26 pF and a start-up past 200 ns.
      - medium
      - Cbyp sized for the common mode and start-up only, with the VB node near 10 pF.
-     - In part. ``tests/test_match.py::test_cbyp_does_not_move_sdd11`` builds both halves on a shared VB with Cbyp and Mb, scales Cbyp by 10, and holds the change of Sdd11 over the band below 0.1 dB (it moves by about 1e-14 dB, while Scc11 moves, so Cbyp is in the network). ``make size`` sizes Cbyp from the start-up at ss_hot alone (3.3 pF in the committed record). The startup bench at ss_hot on the extracted netlist waits for uwb_lna (``yucsize:review:DR11``).
+     - In part. ``tests/test_match.py::test_cbyp_does_not_move_sdd11`` builds both halves on a shared VB with Cbyp and Mb, scales Cbyp by 10, and holds the change of Sdd11 over the band below 0.1 dB (it moves by about 1e-14 dB, while Scc11 moves, so Cbyp is in the network). ``make size`` sizes Cbyp from the start-up at ss_hot alone (1 pF in the committed record, the least value tried). The startup bench at ss_hot on the extracted netlist waits for uwb_lna (``yucsize:review:DR11``).
 
 Second set of cases and later findings
 --------------------------------------
@@ -103,7 +103,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - The locked table puts topmetal_rsh_factor at 1.1 at ss_hot and 0.9 at ff_cold, and TopMetal2's sheet resistance climbs by 3800 ppm/K, about 22 % between 27 C and 85 C. An inductor model that takes only geometry leaves every spiral at its nominal resistance at ss_hot instead of about 1.34 times that. With Q = 10, Lg alone is then short by about 3 ohm per half, and NF, gain and S11 read too good at that corner.
      - high
      - The model and the equation core scale a spiral's DC resistance by topmetal_rsh_factor and by 1 + TC1 (T - 27 C), and its skin-effect part by the square root of that factor. Every bench reads topmetal_rsh_factor. The Q targets are set at ss_hot, because Q = 10 at tt lets the gain at ss_hot fall to about 16.9 dB against its 17.5 dB target. The crossing runs move topmetal_rsh_factor to the opposite extreme along with res and cap.
-     - In part. ``tests/test_inductor.py`` runs ``models/inductor2.spice`` in ngspice at ss_hot and ff_cold against tt. The DC resistance moves by 1.3424 and 0.6709 for every geometry, and the resistance at 4 GHz by 1.284 and 0.718 (w 8, s 2.1, d 100 um, two turns) and by 1.277 and 0.724 (Lp of the committed record), each between its factor and the factor's square root. The series impedance of ``yucsize.inductor``, which the sizing uses to solve the spirals' geometry, gives the same within 0.1 %. The closed forms of the match, gain and noise still take each spiral at Q 15 with its whole resistance scaled, and the benches that read topmetal_rsh_factor are not built (``yucsize:review:DR12``).
+     - ``tests/test_inductor.py`` runs ``models/inductor2.spice`` in ngspice at ss_hot and ff_cold against tt. The DC resistance moves by 1.3424 and 0.6709 for every geometry, and the resistance at 4 GHz by 1.284 and 0.718 (w 8, s 2.1, d 100 um, two turns) and by 1.277 and 0.724 (Lp of the committed record), each between its factor and the factor's square root. The series impedance of ``yucsize.inductor``, which the sizing uses to solve the spirals' geometry, gives the same within 0.1 %. The equation core and the half check take each spiral's whole model with the same scaling. Sign-off sets topmetal_rsh_factor as a parameter of every bench run, and the inductor2 model reads it there. ``tests/test_views.py`` holds that no bench deck sets that parameter or writes any other corner value of its own.
    * - DR13
      - The start-up run supplies its own settled value
      - The plan took the settled gain from the end of the start-up run itself. A block that settles with a 120 ns time constant is ready at 266 ns and misses. A run that stops 200 ns after EN has reached only 81 % of the final gain, takes that as settled and puts the 1 dB point at 154 ns, which passes. No slow block can read above the limit this way.
@@ -121,7 +121,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - With the views step writing both the committed views and copies under ``build/``, the ``make`` that CI runs before ``signoff run`` overwrites the committed copies. ``[[rebuilt]]`` then compares two outputs of the same run and always passes, so a stale committed netlist can land. Writing only ``build/`` while LVS reads the committed ``cells/`` gets the M1 width cut fault's extraction refused, and spec:gain errors instead of failing. A views step that writes the record overwrites a patched Ls or W before any simulation, and a ``make`` rule from the tables to the record can do the same in a fault copy with other file times.
      - high
      - The views step reads the record and never writes it, and it writes schematics, netlists and benches under ``build/views/`` with relative paths. Sign-off's cells and benches name the built copies, and ``[[rebuilt]]`` compares them with the committed ones. The fault build never runs the sizing step and does not depend on the tables. The record's values are rounded, so another machine rebuilds the same text.
-     - ``make views`` writes the schematic and the netlist under ``build/views/`` only, and ``make size`` writes the computed record under ``build/views/``. ``make commit-views`` refreshes the committed copies in ``design/uwb_lna/`` and ``cells/``. ``signoff/uwb_lna.toml`` holds a ``[[rebuilt]]`` entry for the sizing record, the schematic and the netlist, and ``signoff run`` checks it in every CI run. The fault build, ``make views layout extract``, never runs the sizing step, and ``tests/test_views.py`` holds that ``make -n -B views layout extract`` lists no sweep and no sizing command. Two runs on scratch copies of this release show both halves of the fix. With the record's M1 cut to 24 fingers and the gm/ID table and a sweep source touched after it, ``make views layout extract`` rebuilt the views and the layout from the patched record and left the record unchanged. With the schematic template changed and no ``make commit-views``, ``signoff run`` failed the ``rebuilt`` item of ``design/uwb_lna/lna_core.sch``.
+     - ``make views`` writes the schematic and the netlist under ``build/views/`` only, and ``make size`` writes the computed record under ``build/views/``. ``make commit-views`` refreshes the committed copies in ``design/uwb_lna/`` and ``cells/``. ``signoff/uwb_lna.toml`` holds a ``[[rebuilt]]`` entry for the sizing record, every schematic, symbol and netlist, and the four bench decks, and ``signoff run`` checks them in every CI run. The three sizing faults of DR3 and DR4 patch the committed record and rebuild with ``make views layout extract``, and ``signoff run`` reports the two M1 width cut entries caught on the schematic's gain and NF. The fault build, ``make views layout extract``, never runs the sizing step, and ``tests/test_views.py`` holds that ``make -n -B views layout extract`` lists no sweep and no sizing command. Two runs on scratch copies of this release show both halves of the fix. With the record's M1 cut to 24 fingers and the gm/ID table and a sweep source touched after it, ``make views layout extract`` rebuilt the views and the layout from the patched record and left the record unchanged. With the schematic template changed and no ``make commit-views``, ``signoff run`` failed the ``rebuilt`` item of ``design/uwb_lna/lna_core.sch``.
    * - DR16
      - Counting spiral capacitance in the model fails the extraction rule
      - Sign-off accepts the project's extraction only when its capacitors add up to at least half of Magic's total, and Magic counts each spiral's TopMetal2 as wiring. Lp and Lg are each about 1,500 um of 8 um TopMetal2 (about 70 fF) against 20 to 40 fF of routing in ``lna_input``. An extraction that leaves the spirals as devices holds 15 to 25 % of Magic's figure there and about 33 % in ``uwb_lna`` with eight spirals, so it is refused and every row fails. Dropping the model's oxide capacitance also cuts off the substrate branch that hangs from it. At LL's drain end (80 fF of oxide, 10 fF and 1 kohm of substrate) that branch is 0.66 mS at 4 GHz, about 1.5 kohm across a load near 200 ohm, and about 0.6 dB of gain and its noise drop out of every extracted run.

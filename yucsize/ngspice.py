@@ -108,30 +108,43 @@ def read_columns(path, header, rows=None):
     return np.array(data)
 
 
-def run(folder, name, text, output, header, rows=None):
-    """Write a deck into its own run folder, run it on one thread and read its wrdata output.
+def run_deck(folder, name, text, outputs=()):
+    """Write a deck into its own run folder and run it on one thread, for a deck that writes several files.
 
-    Returns the data and the warnings of the logs. A nonzero exit, an error
-    line in either log, or a missing, short or garbled output is refused.
+    Returns the warnings of the logs. A nonzero exit, an error line in either
+    log, or a named output that the run did not write is refused.
     """
     folder = kit.prepare_run_dir(folder)
     deck = folder / name
     deck.write_text(text)
-    output = folder / output
+    outputs = [folder / output for output in outputs]
     log = deck.with_suffix(".log")
     console = deck.with_suffix(".exe.log")
-    for stale in (output, log, console):
+    for stale in (*outputs, log, console):
         stale.unlink(missing_ok=True)
 
     # Run ngspice in batch mode
     with kit_environment():
         code = BatchNgspice.run(deck.resolve(), cwd=folder, exe_log=True)
 
-    # Check the logs, then the data
+    # Check the logs, then the outputs
     warnings = []
     for path in (console, log):
         if path.exists():
             warnings += check_log(path)
     if code != 0:
         raise InputError(log, f"ngspice exited with code {code}")
-    return read_columns(output, header, rows), warnings
+    for path in outputs:
+        if not path.is_file():
+            raise InputError(path, "is missing; the run wrote no output")
+    return warnings
+
+
+def run(folder, name, text, output, header, rows=None):
+    """Write a deck into its own run folder, run it on one thread and read its wrdata output.
+
+    Returns the data and the warnings of the logs. A nonzero exit, an error
+    line in either log, or a missing, short or garbled output is refused.
+    """
+    warnings = run_deck(folder, name, text, [output])
+    return read_columns(Path(folder) / output, header, rows), warnings

@@ -132,13 +132,11 @@ def spiral_section(spirals, corners):
 
 def predictions(data, folder):
     """The record's figures at every corner from the equation core, as the half check recomputes them."""
-    s11, least, greatest = {}, {}, {}
-    nf = None
+    s11, least, greatest, nf = {}, {}, {}, {}
     for name in passives.CORNERS:
         figures, noise = block.prediction(data, name, folder=folder)
         s11[name], least[name], greatest[name] = figures.worst_s11[0], figures.least_gain[0], figures.greatest_gain[0]
-        if name == "ss_hot":
-            nf = noise
+        nf[name] = noise
     return s11, least, greatest, nf
 
 
@@ -260,10 +258,11 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
 
     # Predict every figure from the record as built
     print("predicting the record's figures at every corner", flush=True)
-    s11, least, greatest, nf = predictions(data, tables_folder)
+    s11, least, greatest, noise = predictions(data, tables_folder)
     for name in passives.CORNERS:
-        print(f"  {name}: worst S11 {s11[name]:.2f} dB, gain {least[name]:.2f} to {greatest[name]:.2f} dB", flush=True)
-    print(f"  ss_hot: predicted NF {nf.nf_db:.2f} dB at {nf.frequency_hz / 1e9:.3g} GHz", flush=True)
+        print(f"  {name}: worst S11 {s11[name]:.2f} dB, gain {least[name]:.2f} to {greatest[name]:.2f} dB, NF "
+              f"{noise[name].nf_db:.2f} dB at {noise[name].frequency_hz / 1e9:.3g} GHz", flush=True)
+    nf = noise["ss_hot"]
 
     # Bands from the sensitivities at the recorded bias
     print("setting each element's band", flush=True)
@@ -277,6 +276,7 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
         "s11_worst_db": {name: rounded(value, 2) for name, value in s11.items()},
         "gain_least_db": {name: rounded(value, 2) for name, value in least.items()},
         "gain_greatest_db": {name: rounded(value, 2) for name, value in greatest.items()},
+        "nf_worst_db": {name: rounded(value.nf_db, 2) for name, value in noise.items()},
         "nf_ss_hot_db": rounded(nf.nf_db, 2),
         "nf_ss_hot_hz": significant(nf.frequency_hz),
         "nf_shares_ss_hot": {name: rounded(value, 3) for name, value in shares[:SHARES_KEPT]},

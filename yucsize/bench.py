@@ -1,0 +1,264 @@
+"""uwb_lna bench measurements."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from . import measure, ngspice
+from .errors import InputError
+
+BENCHES = ("op", "sp", "ac", "noise")
+SENSED = ["rfinp", "rfinn", "outp", "outn", "en", "d0", "d1", "d2", "d3", "d4"]
+OP_HEADER = ["point", "vb_ref", "vb"] + [f"i_{port}" for port in SENSED]
+SUPPLY_HEADER = ["point", "idd", "ipd"]
+AC_HEADER = ["frequency", "outp_re", "outp_im", "outn_re", "outn_im"]
+EDGE_TOLERANCE = measure.EDGE_TOLERANCE
+
+# Ports of the sp bench in the order of its files and columns: RFINP, RFINN, OUTP, OUTN
+SP_PORTS = 4
+SP_HEADER = ["frequency"] + [f"{quantity}{port}_{part}" for port in range(1, SP_PORTS + 1)
+                             for quantity in ("v", "i") for part in ("re", "im")]
+
+# Operating point limits of DR1
+VB_TOLERANCE = 0.05
+PORT_DC_LIMIT_A = 1e-6
+
+# Half the ac bench's 1 V differential source EMF
+HALF_EMF_V = 0.5
+
+# Worsts closer than this are a tie, since the files' 13 digits leave the last bits of a figure to rounding
+TIE_DB = 1e-9
+
+
+def parameter(environ, name):
+    """A positive corner parameter that sign-off passes as SIGNOFF_<NAME>."""
+    key = f"SIGNOFF_{name.upper()}"
+    text = environ.get(key)
+    if text is None or not text.strip():
+        raise InputError(key, "is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(key, f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise InputError(key, f"{text!r} must be a positive number")
+    return value
+
+
+def band(environ):
+    f_low, f_high = parameter(environ, "f_low"), parameter(environ, "f_high")
+    if f_low >= f_high:
+        raise InputError("SIGNOFF_F_HIGH", f"{f_high:.9g} Hz must lie above SIGNOFF_F_LOW, {f_low:.9g} Hz")
+    return f_low, f_high
+
+
+def run_folder(environ):
+    text = environ.get("SIGNOFF_DIR")
+    if text is None or not text.strip():
+        raise InputError("SIGNOFF_DIR", "is not set")
+    folder = Path(text)
+    if not folder.is_dir():
+        raise InputError(folder, "is not a run folder")
+    return folder
+
+
+def operating_point(folder):
+    """VB and the port currents of op.txt, refused past the limits of DR1."""
+    path = folder / "op.txt"
+    row = dict(zip(OP_HEADER, ngspice.read_columns(path, OP_HEADER, rows=1)[0]))
+    vb, vb_ref = row["vb"], row["vb_ref"]
+
+    # Check VB against the reference copy
+    if not vb_ref > 0:
+        raise InputError(path, f"vb_ref is {vb_ref:.6g} V, so vb has no reference to be held against")
+    offset = vb / vb_ref - 1
+    if abs(offset) > VB_TOLERANCE:
+        raise InputError(path, f"vb of {vb:.6g} V lies {offset:+.3%} off vb_ref of {vb_ref:.6g} V, "
+                               f"past the {VB_TOLERANCE:.0%} that DR1 allows")
+
+    # Check the DC current of every port
+    currents = {name: row[name] for name in OP_HEADER[3:]}
+    worst = max(currents, key=lambda name: abs(currents[name]))
+    if abs(currents[worst]) > PORT_DC_LIMIT_A:
+        raise InputError(path, f"{worst} of {currents[worst] * 1e6:+.6g} uA is past the "
+                               f"{PORT_DC_LIMIT_A * 1e6:g} uA that DR1 allows into a port")
+    return {"vb_v": vb, "port_dc_max_ua": abs(currents[worst]) * 1e6}
+
+
+def supply(folder):
+    path = folder / "supply.txt"
+    row = dict(zip(SUPPLY_HEADER, ngspice.read_columns(path, SUPPLY_HEADER, rows=1)[0]))
+    return {"idd_ma": row["idd"] * 1e3, "ipd_ua": row["ipd"] * 1e6}
+
+
+def sweep(path, frequency):
+    """Refuse a sweep of fewer than two points, or one that does not rise from a positive frequency."""
+    if len(frequency) < 2:
+        raise InputError(path, f"holds {len(frequency)} point, a band needs at least 2")
+    if frequency[0] <= 0:
+        raise InputError(path, f"first frequency {frequency[0]:g} Hz is not positive")
+    if np.any(np.diff(frequency) <= 0):
+        row = int(np.argmax(np.diff(frequency) <= 0)) + 1
+        raise InputError(path, f"frequency does not rise from row to row ({frequency[row]:.9g} Hz after "
+                               f"{frequency[row - 1]:.9g} Hz)")
+
+
+def in_band(path, frequency, f_low, f_high):
+    """The points of a sweep from f_low to f_high, refused where the sweep does not rise or cover the band."""
+    sweep(path, frequency)
+    if frequency[0] > f_low * (1 + EDGE_TOLERANCE):
+        raise InputError(path, f"starts at {frequency[0]:.9g} Hz, above the band's low edge {f_low:.9g} Hz")
+    if frequency[-1] < f_high * (1 - EDGE_TOLERANCE):
+        raise InputError(path, f"ends at {frequency[-1]:.9g} Hz, below the band's high edge {f_high:.9g} Hz")
+    return (frequency >= f_low * (1 - EDGE_TOLERANCE)) & (frequency <= f_high * (1 + EDGE_TOLERANCE))
+
+
+def decibels(path, name, frequency, magnitude):
+    """20 log10 of a magnitude, refused where it is exactly zero and so has no figure in dB."""
+    if np.any(magnitude <= 0):
+        row = int(np.argmax(magnitude <= 0))
+        raise InputError(path, f"{name} is zero at {frequency[row]:.9g} Hz, so it has no figure in dB")
+    return 20 * np.log10(magnitude)
+
+
+def greatest(frequency, values):
+    """The greatest value and its frequency; of values within TIE_DB of it, the lowest frequency."""
+    value = float(np.max(values))
+    return value, float(frequency[int(np.argmax(values >= value - TIE_DB))])
+
+
+def least(frequency, values):
+    value = float(np.min(values))
+    return value, float(frequency[int(np.argmax(values <= value + TIE_DB))])
+
+
+def scattering(folder, z0_ohm):
+    """The single-ended 4-port S matrix of the sp bench's files from power waves, ports in the files' order.
+
+    File k holds every port's voltage and the current into the block with port k
+    driven, so each file gives one column of the incident and reflected waves.
+    """
+    frequency, voltage, current = None, [], []
+    for driven in range(1, SP_PORTS + 1):
+        path = folder / f"sp{driven}.txt"
+        data = ngspice.read_columns(path, SP_HEADER)
+        if frequency is None:
+            frequency = data[:, 0]
+            sweep(path, frequency)
+        elif data.shape[0] != frequency.size or not np.array_equal(data[:, 0], frequency):
+            raise InputError(path, "holds other frequencies than sp1.txt")
+        columns = data[:, 1:].reshape(-1, SP_PORTS, 4)
+        voltage.append(columns[:, :, 0] + 1j * columns[:, :, 1])
+        current.append(columns[:, :, 2] + 1j * columns[:, :, 3])
+
+    # Stack the driven port as the last axis, so [f, j, k] is port j with port k driven
+    voltage, current = np.stack(voltage, axis=2), np.stack(current, axis=2)
+    scale = 2 * math.sqrt(z0_ohm)
+    incident = (voltage + z0_ohm * current) / scale
+    reflected = (voltage - z0_ohm * current) / scale
+
+    # Solve S A = B as A^T S^T = B^T
+    try:
+        transposed = np.linalg.solve(np.swapaxes(incident, 1, 2), np.swapaxes(reflected, 1, 2))
+    except np.linalg.LinAlgError:
+        raise InputError(folder / "sp1.txt", "the incident waves of the four files are singular, so they give "
+                                             "no S matrix") from None
+    return frequency, np.swapaxes(transposed, 1, 2)
+
+
+def mixed_mode(folder, rs_diff_ohm):
+    """The mixed-mode S matrix, ports in scikit-rf's order: D1, D2, C1, C2.
+
+    scikit-rf's se2gmm pairs single-ended ports 2l and 2l+1 into mixed-mode port l,
+    the differential wave being port 2l less port 2l+1. The files' order RFINP,
+    RFINN, OUTP, OUTN gives D1 = RFINP - RFINN and D2 = OUTP - OUTN as it stands.
+    """
+    z0_ohm = rs_diff_ohm / 2
+    frequency, single = scattering(folder, z0_ohm)
+    network = skrf.Network(f=frequency, s=single, z0=z0_ohm, f_unit="Hz", s_def="power")
+    network.se2gmm(p=2)
+    return frequency, network.s
+
+
+def sp_figures(folder, environ):
+    f_low, f_high = band(environ)
+    rs_diff = parameter(environ, "rs_diff")
+    path = folder / "sp1.txt"
+    frequency, mixed = mixed_mode(folder, rs_diff)
+    inside = in_band(path, frequency, f_low, f_high)
+    frequency = frequency[inside]
+    sdd11 = decibels(path, "Sdd11", frequency, np.abs(mixed[inside, 0, 0]))
+    sdd12 = decibels(path, "Sdd12", frequency, np.abs(mixed[inside, 0, 1]))
+    sdd21 = decibels(path, "Sdd21", frequency, np.abs(mixed[inside, 1, 0]))
+    s11_db, s11_hz = greatest(frequency, sdd11)
+    return {"s11_max_db": s11_db, "s11_max_hz": s11_hz, "s12_max_db": greatest(frequency, sdd12)[0],
+            "s21_min_db": least(frequency, sdd21)[0]}
+
+
+def ac_figures(folder, environ):
+    f_low, f_high = band(environ)
+    path = folder / "ac.txt"
+    data = ngspice.read_columns(path, AC_HEADER)
+    inside = in_band(path, data[:, 0], f_low, f_high)
+    data = data[inside]
+    frequency = data[:, 0]
+    outp = data[:, 1] + 1j * data[:, 2]
+    outn = data[:, 3] + 1j * data[:, 4]
+
+    # Take the gain against half the EMF and the balance of the two outputs
+    gain = decibels(path, "v(outp) - v(outn)", frequency, np.abs(outp - outn) / HALF_EMF_V)
+    imbalance = np.abs(decibels(path, "v(outp)", frequency, np.abs(outp))
+                       - decibels(path, "v(outn)", frequency, np.abs(outn)))
+    gain_min_db, gain_min_hz = least(frequency, gain)
+    return {"gain_min_db": gain_min_db, "gain_min_hz": gain_min_hz, "gain_max_db": greatest(frequency, gain)[0],
+            "imbalance_db": greatest(frequency, imbalance)[0]}
+
+
+def noise_figures(folder, environ):
+    f_low, f_high = band(environ)
+    rs_diff = parameter(environ, "rs_diff")
+    path = folder / "noise.txt"
+    try:
+        nf_db, nf_hz = measure.nf_max_db(path, rs_diff, f_low, f_high)
+    except ValueError as error:
+        raise InputError(path, str(error)) from None
+    return {"nf_max_db": nf_db, "nf_max_hz": nf_hz}
+
+
+def figures(name, environ):
+    """Every figure of one bench's run folder, in the order printed."""
+    folder = run_folder(environ)
+    result = operating_point(folder)
+    if name == "op":
+        result.update(supply(folder))
+    elif name == "sp":
+        result.update(sp_figures(folder, environ))
+    elif name == "ac":
+        result.update(ac_figures(folder, environ))
+    else:
+        result.update(noise_figures(folder, environ))
+    return result
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python -m yucsize.bench",
+                                     description="Figures of one uwb_lna bench run, read from $SIGNOFF_DIR.")
+    parser.add_argument("name", choices=BENCHES, help="bench whose run folder is read")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(args.name, os.environ if environ is None else environ)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.9g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 yucsize sizes duty-cycled UWB receive front ends on IHP SG13G2 1.2 V CMOS. It reads the block's YAML specification and corner list, sweeps its own gm/ID tables in ngspice, writes a sizing record, and from that record draws every view that sign-off needs: an xschem schematic and its SPICE netlist, and a layout drawn with klayout.db around the kit's PCells. The block it is proven on is `uwb_lna`, a differential cascode LNA with inductive source degeneration and a 5-bit bias DAC.
 
-This release builds two cells through layout and sign-off: `lna_core`, the input and cascode pairs, and `lna_input`, one half's input network with the first spirals. It also holds the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives, the invariant check of a sizing record, the project's own model of the kit's inductor2 spiral and the klayout-pex extraction of cells that hold spirals. Everything else of the specification is listed in `signoff/pending`.
+This release builds two cells through layout and sign-off: `lna_core`, the input and cascode pairs, and `lna_input`, one half's input network with the first spirals. The whole block `uwb_lna` exists as a schematic, with its op, sp, ac and noise benches judged by sign-off at three corners, and ideal stand-ins where bias_dac5 will sit. It also holds the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives, the invariant check of a sizing record, the project's own model of the kit's inductor2 spiral and the klayout-pex extraction of cells that hold spirals. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -11,7 +11,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), a Python 3.12
     make
     make test
 
-`make` installs uv with pip, creates the virtual environment `.venv` from the machine's Python 3.12 (uv cannot download one here), installs the project with its imports, sweeps the device, writes a fresh sizing record under `build/views/` and builds every view there from the committed record. `make test` runs pytest and then `signoff run signoff/uwb_lna.toml`.
+`make` installs uv with pip, creates the virtual environment `.venv` from the machine's Python 3.12 (uv cannot download one here), installs the project with its imports, sweeps the device, writes a fresh sizing record under `build/views/` and builds every view there from the committed record. `make test` runs pytest, then `signoff run signoff/uwb_lna.toml`, then `make compare`.
 
 xschem exits without a netlist when your HOME has no `.xschem` folder, so the views step creates one there if it is missing. CI creates it too, because it runs with an empty HOME.
 
@@ -21,7 +21,7 @@ xschem exits without a netlist when your HOME has no `.xschem` folder, so the vi
 
 ### Python packages
 
-The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, all from PyPI. It also installs klayout-pex 0.11.1 from PyPI, whose `kpex` command `yucsize.extract` runs, because sign-off simulates a cell that holds spirals only from the project's own extraction. The plan also names Optuna and scikit-rf. They are not installed yet, because no part of this release imports them, and they come with the parts that do.
+The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib, klayout and scikit-rf (for the sp bench's mixed-mode conversion), all from PyPI. It also installs klayout-pex 0.11.1 from PyPI, whose `kpex` command `yucsize.extract` runs, because sign-off simulates a cell that holds spirals only from the project's own extraction. The plan also names Optuna. It is not installed yet, because no part of this release imports it.
 
 ## The flow
 
@@ -29,13 +29,14 @@ The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib and klayout, a
 |---|---|---|
 | sweep | `make sweep` | `build/gmid/<device>_<corner>.npz`, the tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, and `build/gmid/index.json` |
 | size | `make size` | `build/views/sizing.yaml`, the sizing record just computed |
-| views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch` and their netlists `build/views/lna_core.spice` and `build/views/lna_input.spice`, from the committed record, and the spiral model `build/views/inductor2.spice` |
+| views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch`, `build/views/uwb_lna.sch` and their netlists `build/views/*.spice`, the cell symbols in `build/views/symbols/` and the bench decks `build/views/op.sp`, `sp.sp`, `ac.sp` and `noise.sp`, from the committed record, and the spiral model `build/views/inductor2.spice` |
 | layout | `make layout` | `build/gds/lna_core.gds` and `build/gds/lna_input.gds`, from the committed record |
 | check-record | `make check-record` | nothing; refuses a committed record that breaks an invariant |
 | half check | `python -m yucsize halfcheck RECORD` | `build/halfcheck/<corner>/`; prints a record's half in ngspice beside the equation core at every corner |
 | estimates | `python -m yucsize.estimates --refresh` | `design/uwb_lna/estimates.yaml`, outside `make`, from the layout and extraction of the current tree |
 | extract | `make extract` | `build/extracted/lna_input.spice`, the klayout-pex extraction of the cell that holds spirals |
-| commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, the schematics `design/uwb_lna/lna_core.sch` and `design/uwb_lna/lna_input.sch`, their netlists in `cells/` and the model `models/inductor2.spice` |
+| compare | `make compare` | nothing; holds sign-off's schematic figures against the record's predictions |
+| commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, the schematics and symbols in `design/uwb_lna/`, their netlists in `cells/`, the decks in `benches/` and the model `models/inductor2.spice` |
 
 ### Device tables
 
@@ -319,6 +320,58 @@ The step prints each spiral's geometry, the klayout-pex command and the capacita
 
 At 5 GHz the schematic lies near the series resonance of Cc, Lg and the gate, so the routing's 39 fF from RFIN and 30 fF from G to VSS move |Z| by a factor of 1.6 there.
 
+## uwb_lna
+
+`uwb_lna` is the whole block, drawn as the xschem schematic `design/uwb_lna/uwb_lna.sch` from the committed record by `make views`. Each half is one `lna_input` instance, Rg (rppd from VB to the gate), Cex (cmim from gate to source), Ls (inductor2 from the source to VSS) and the load LL and RL (inductor2 and rppd from the output to VDD). One `lna_core` instance holds both halves' M1 and M2, with VCAS on the cascode gates. Mb, Mbc, Rlvl and Mbk form the replica loop on VB as the record sizes it, and Cbyp holds VB. The project's cells enter as box symbols (`design/uwb_lna/lna_core.sym` and `lna_input.sym`) that xschem netlists as instances without descending, so sign-off supplies each cell's own netlist, the schematic or the extraction. `yucsize.rppd` finds each resistor's length from the kit's rppd model at res_typ, whose body is 12 nm wider than drawn (6 nm in the subcircuit and 6 nm of the model card's xw). Rg and Rlvl are 1 um wide and RL 2 um.
+
+| Port | Net |
+|---|---|
+| VDD, VSS | supply and ground, VSS also the substrate |
+| RFINP, RFINN | the inputs, at 0 V through Lp |
+| OUTP, OUTN | the outputs, at VDD through LL |
+| EN | enable, which VCAS follows |
+| IREF | the 10 uA reference, held at 0 V by the stand-in |
+| D0 to D4 | the DAC code, which nothing reads until bias_dac5 exists |
+
+bias_dac5 is not built, so four ideal elements stand in for it, and the block is not signed off while they are there (`yucsize:cell:bias_dac5`).
+
+| Stand-in | Takes the place of |
+|---|---|
+| VIREF, 0 V from IREF to VSS | the reference diode, and senses IREF |
+| BSOURCE, 12.94 IREF from VDD into y while EN is high | the PMOS mirror's output, the record's 129.4 uA |
+| BSINK, 5 IREF out of VB while EN is high, and 1 kohm from VB to VSS while EN is low | the sink of the loop, 50 uA, and the pull-down of VB |
+| EVCAS, VCAS equal to EN | the switch that ties VCAS to VDD |
+
+### Benches
+
+`make views` writes the four decks from `yucsize/templates/*.sp.j2`, and sign-off runs each at tt, ss_hot and ff_cold on the schematic and then its measurement, `python -m yucsize.bench NAME`, in the run's folder. The decks read the band, the source, the load and the reference from the corner parameters that sign-off sets (f_low, f_high, rs_diff, cmix, iref), and the spiral model reads topmetal_rsh_factor. They sweep 39 points from f_low to f_high and drive the mid-scale code 16.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| op | inputs to VSS through rs_diff/2, cmix on each output; EN high, then low | idd_ma (at 1.2 V for the idd row), ipd_ua |
+| sp | four single-ended ports of rs_diff/2, each driven in turn, the outputs AC coupled by 1 nF, cmix on each output inside the reference plane; the port voltages and currents into the block give the 4-port S matrix from power waves, and scikit-rf converts it to mixed mode | s11_max_db (greatest Sdd11), s12_max_db, s21_min_db |
+| ac | a floating 1 V differential EMF behind rs_diff/2 in each input, cmix on each output | gain_min_db, the least of \|v(OUTP) - v(OUTN)\| over half the EMF, gain_max_db, imbalance_db |
+| noise | the ac bench's source with noiseless resistors, `sqrnoise`, noise at v(OUTP, OUTN) referred to the EMF | nf_max_db, with 4 k 290 rs_diff added as the source's own noise |
+
+Every bench also checks its operating point. A reference copy of the block, terminated as in the op bench, runs beside the one under test, and the measurement fails the run when VB lies more than 5 % from the copy's VB, or when RFINP, RFINN, OUTP, OUTN, EN or D0 to D4 carries more than 1 uA of DC current through its 0 V sense source. `tests/test_bench.py` runs each deck on known networks through the same measurement: S11 and S12 of a series RLC and of a through, a differential and common-mode load with its port order swapped, a divider into cmix and a 6 dB pad at 85 C and -40 C, each against its hand value (the pad within 0.05 dB of its analytic NF).
+
+The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a fresh clone of commit COMMIT. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
+
+| Corner | Worst S11 (dB) | Least gain (dB) | Greatest NF (dB) | Supply current (mA) | Worst S12 (dB) | Current with EN low (uA) |
+|---|---|---|---|---|---|---|
+| tt | -11.16 | 17.66 | 2.78 | 5.14 | -44.21 | 0.0023 |
+| ss_hot | -13.63 | 16.99 | 3.60 | 5.11 | -44.25 | 0.0032 |
+| ff_cold | -9.15 | 18.24 | 2.02 | 5.18 | -44.76 | 0.0008 |
+| limit | at most -10 | at least 14 | at most 5 | at most 6 | at most -35 | at most 1 |
+
+The gain, NF and current hold at every corner. S11 misses at ff_cold at 3.1 GHz, because the schematic holds none of the capacitance that the sizing takes from the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output), and the input match was sized with it. With those capacitors added to the schematic's netlist by hand, and the same decks and measurement run outside sign-off, S11 is -13.04, -12.35 and -11.57 dB, the least gain 18.87, 18.09 and 19.58 dB and the NF 2.91, 3.78 and 2.09 dB at tt, ss_hot and ff_cold. Those lie within 0.7 dB of the half check in S11 and 0.2 dB in gain, while the NF is 0.3 dB lower, because the half check takes each MIM at Q 50 and the kit's cmim model carries 55 mohm. The miss stands in `signoff/pending` until the extracted block replaces the schematic. The largest gain difference between the halves over 40 mismatch samples at tt is 0.267 dB.
+
+### Predicted and simulated figures
+
+    python -m yucsize compare design/uwb_lna/sizing.yaml
+
+reads sign-off's table of the schematic runs (`build/signoff/uwb_lna/spec/values.csv`) and its report, and prints each figure beside the record's prediction at each corner. It judges the linear quantity: \|S11\|, the voltage gain, F - 1 and the current, the predicted current being both halves and the replica's source. A figure fails at a ratio past 2 either way, or at a sign error, where the shift from tt to another corner is over 10 % in the prediction and in the simulation but of opposite sign. It exits with 1 on a failure and 2 on a missing or garbled input, and `make test` runs it after sign-off. In the same run every figure holds. The least gain lies 0.87 to 0.91 times the prediction and F - 1 0.76 to 0.80 times, both mostly from the wiring estimates, and S11 at ff_cold reads 1.50 times the predicted \|S11\|.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the project.
@@ -329,7 +382,8 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | guard ring deleted | `guard_ring_deleted.patch` skips the ring | `make layout` | `make check-guard-ring`, which prints `no guard ring` |
 | correlation sign flipped | `correlation_sign.patch` negates the 2\|c\| p alpha chi terms of Equation 7 | none | `make check-equation7`, which prints `Equation 7 disagrees with the minimized device model` |
 | correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
-| Ls halved in the record | `ls_halved_invariant.patch` halves Ls in the committed record, the element and its spiral's geometry together | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` |
+| Ls halved in the record | `ls_halved.patch` halves Ls in the committed record, the element and its spiral's geometry together | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` (entry `ls_halved_invariant`), and spec:s11/schematic (entry `ls_halved_s11`, a listed miss, because the clean schematic already misses S11 at ff_cold) |
+| M1 width cut | `m1_width_cut.patch` cuts M1 from 64 to 24 fingers in the committed record and leaves the replica as it is | `make views layout extract` | spec:gain/schematic (entry `m1_width_cut_gain`) and spec:nf/schematic (entry `m1_width_cut_nf`) |
 
 ## Repository
 
@@ -337,8 +391,9 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 |---|---|
 | `yucsize/` | the tool |
 | `specs/` | the block's YAML specification and corner list |
-| `design/uwb_lna/` | the sizing record, the wiring estimates and the xschem schematics |
+| `design/uwb_lna/` | the sizing record, the wiring estimates, the xschem schematics and the symbols of the project's cells |
 | `cells/` | the committed SPICE netlists written by xschem, which sign-off compares with the built ones |
+| `benches/` | the committed bench decks of uwb_lna, which sign-off compares with the built ones |
 | `models/` | the inductor2 pi model, written by `python -m yucsize.inductor` |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the fault patches |
