@@ -21,7 +21,7 @@ First review of the plan
      - With RFIN held at VB through Lp, 50 ohm ports to ground pull VB to a few mV and M1 carries almost nothing. Outputs at VDD drive tens of mA into DC-coupled ports.
      - high
      - Lp to VSS, a series MIM Cc in the series branch, each gate fed from VB through Rg, and AC-coupled output ports in the benches.
-     - In part. Every bench of ``signoff run`` (op, sp, ac and noise, at tt, ss_hot and ff_cold and on 40 mismatch samples of ac) writes VB and the DC current into RFINP, RFINN, OUTP, OUTN, EN and D0 to D4 through 0 V sense sources, and ``python -m yucsize.bench`` fails the run when VB lies more than 5 % from VB of a reference copy of the block terminated as in the op bench, or when any port carries more than 1 uA. In the sign-off run of this release VB was 0.5726, 0.6089 and 0.5454 V and no port carried current. ``tests/test_bench.py`` holds the check at 4.99 % and 5.01 % of VB in both directions and at 0.999 and 1.001 uA of either sign. The startup bench, which must run with ground-referenced source ports, is not built yet (``yucsize:review:DR1``).
+     - In part. Every bench of ``signoff run`` (op, sp, ac and noise, at tt, ss_hot and ff_cold and on 40 mismatch samples of ac) writes VB and the DC current into RFINP, RFINN, OUTP, OUTN, EN and D0 to D4 through 0 V sense sources, and ``python -m yucsize.bench`` fails the run when VB lies more than 5 % from VB of a reference copy of the block terminated as in the op bench, or when any port carries more than 1 uA. In the sign-off run of `.ci/run` on a fresh clone of commit 42ee5df, VB was 0.5726, 0.6089 and 0.5454 V and no port carried current. ``tests/test_bench.py`` holds the check at 4.99 % and 5.01 % of VB in both directions and at 0.999 and 1.001 uA of either sign. The startup bench, which must run with ground-referenced source ports, is not built yet (``yucsize:review:DR1``).
    * - DR2
      - NF bench source at 317 K
      - ngspice adds TNOM to a resistor's instance temp, so the source sits at 317 K and F - 1 reads low by 290/317. A block at 5.27 dB reads 5.0 dB.
@@ -33,13 +33,13 @@ First review of the plan
      - With Mb derived from M1, cutting M1 also cuts Mb, the current density holds and gain and NF barely move.
      - medium
      - The record holds Mb on its own, and the fault cuts M1 to a quarter with Mb unchanged.
-     - The record holds every device on its own, Mb included (``tests/test_size.py``). The ``m1_width_cut_gain`` and ``m1_width_cut_nf`` faults cut M1 from 64 to 24 fingers in the committed record with the replica unchanged, rebuild with ``make views layout extract``, and must fail ``spec:gain/schematic`` and ``spec:nf/schematic``. ``signoff run`` reports both caught. On a patched copy the schematic's least gain fell to 11.17, 10.87 and 11.44 dB and its greatest NF rose to 4.48, 5.09 and 3.73 dB at tt, ss_hot and ff_cold, so the NF entry is caught at ss_hot alone. Both entries move to the extracted item once uwb_lna is drawn.
+     - The record holds every device on its own, Mb included (``tests/test_size.py``). The ``m1_width_cut_gain`` and ``m1_width_cut_nf`` faults cut M1 from 64 to 24 fingers in the committed record with the replica unchanged, rebuild with ``make views layout extract``, and must fail ``spec:gain/schematic`` and ``spec:nf/schematic``. ``signoff run`` reports both caught. With the patch, ``signoff sim`` of the ac and noise benches on a copy of commit 42ee5df gave a least gain of 11.18, 10.87 and 11.44 dB and a greatest NF of 4.47, 5.09 and 3.72 dB at tt, ss_hot and ff_cold, so the NF entry is caught at ss_hot alone. Both entries move to the extracted item once uwb_lna is drawn.
    * - DR4
      - Ls halved lands at the S11 edge
      - omega_T Ls falls to 25 ohm, and in one sizing S11 missed by only 0.19 dB at one corner, so a sizing with more margin passes.
      - medium
      - A second fault entry that re-checks omega_T Ls = Rs on the rebuilt record.
-     - In part. Both entries plant ``tests/faults/ls_halved.patch``, which halves Ls in the committed record. ``ls_halved_invariant`` is caught by ``make check-record``, which runs ``python -m yucsize check`` and prints ``broken: omega_T Ls = Rs at tt``. ``ls_halved_s11`` must fail ``spec:s11/schematic``, but the clean schematic already misses S11 at ff_cold (-9.15 dB), so sign-off cannot judge the entry and it stands as a miss. With the patch the schematic misses S11 at every corner (-8.91 dB at best and -7.58 dB at ff_cold, from ``signoff sim`` on a patched copy), against -11.16 and -13.63 dB at tt and ss_hot without it (``yucsize:review:DR4``).
+     - In part. Both entries plant ``tests/faults/ls_halved.patch``, which halves Ls in the committed record. ``ls_halved_invariant`` is caught by ``make check-record``, which runs ``python -m yucsize check`` and prints ``broken: omega_T Ls = Rs at tt``. ``ls_halved_s11`` must fail ``spec:s11/schematic``, but the clean schematic already misses S11 at ff_cold (-9.15 dB), so sign-off cannot judge the entry and it stands as a miss. With the patch the schematic misses S11 at every corner (-8.91 dB at best and -7.58 dB at ff_cold, from ``signoff sim`` on a patched copy of commit 42ee5df), against -11.16 and -13.63 dB at tt and ss_hot without it (``yucsize:review:DR4``).
    * - DR5
      - Correlation sign flip is invisible
      - Flipping the 2|c|p alpha chi term moves F by 0.19 % at p = 0.55, inside the 1 % tolerance.

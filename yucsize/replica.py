@@ -1,7 +1,10 @@
 """Replica bias loop."""
 
 import math
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass, fields
+from multiprocessing import get_context
 from pathlib import Path
 from typing import NamedTuple
 
@@ -387,6 +390,14 @@ def level(tables_by_corner, parts, mb_current, sink_a, corners):
     return circuit, settled
 
 
+def _level_job(job):
+    """level() for one Mbc in a process of its own: the circuit and states, or the reason none holds."""
+    try:
+        return level(*job), None
+    except ValueError as error:
+        return None, str(error)
+
+
 def choose(tables_by_corner, m1, m2, target_a, mb_fingers, sink_a=SINK_A, corners=CORNERS):
     """The loop for the sizing, with its reasons.
 
@@ -412,15 +423,19 @@ def choose(tables_by_corner, m1, m2, target_a, mb_fingers, sink_a=SINK_A, corner
     matched = max(1, round(m2["fingers"] * mb_fingers / m1["fingers"]))
     mb_current = significant(target_a * mb_fingers / m1["fingers"] * 1e6) * 1e-6
 
-    # Try Mbc from the matched density to four times it
+    # Try Mbc from the matched density to four times it, each in a process of its own
+    candidates = sorted({matched, max(1, round(matched / 2)), max(1, round(matched / 4))}, reverse=True)
+    jobs = [(tables_by_corner, {"mb": slice_of(m1, mb_fingers), "mbc": slice_of(m2, fingers),
+                                "mbk": slice_of(m1, MBK_FINGERS)}, mb_current, sink_a, corners) for fingers in candidates]
+    workers = min(len(jobs), gmid.workers())
+    with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) if workers > 1 else nullcontext() as pool:
+        outcomes = list(pool.map(_level_job, jobs) if pool else map(_level_job, jobs))
     tried = {}
-    for mbc_fingers in sorted({matched, max(1, round(matched / 2)), max(1, round(matched / 4))}, reverse=True):
-        parts = {"mb": slice_of(m1, mb_fingers), "mbc": slice_of(m2, mbc_fingers), "mbk": slice_of(m1, MBK_FINGERS)}
-        try:
-            circuit, settled = level(tables_by_corner, parts, mb_current, sink_a, corners)
-        except ValueError as error:
+    for mbc_fingers, (outcome, error) in zip(candidates, outcomes):
+        if outcome is None:
             print(f"  Mbc of {mbc_fingers} fingers: {error}", flush=True)
             continue
+        circuit, settled = outcome
         room = min(supply_room(state, spec.corner(name).vdd_v) for name, state in settled.items())
         print(f"  Mbc of {mbc_fingers} fingers: Rlvl {circuit.rlvl_ohm:g} ohm, y at least {room * 1e3:.0f} mV under "
               f"VDD", flush=True)

@@ -84,7 +84,7 @@ After the search, `make size` chooses the replica loop, simulates one half under
 
 ### Replica loop
 
-A diode-connected replica runs at VDS = VGS while M1's drain sits one cascode VGS under VDD, so its current fell 11 % from tt to ss_hot. Mb's drain is therefore held by Mbc, a slice of M2 whose gate is on VCAS, and VB is the output of a loop. bias_dac5's output feeds node y, the top of Mbc, and a level-shift resistor Rlvl carries a fixed sink current from y down to VB, so y sits high enough above Mb's drain for Mbc to stay saturated. Mb then carries exactly the source less the sink, and M1 follows it through the finger ratio at every corner. Mbk, a diode from y to VB, is off once VB has settled and clamps y while VB charges. `replica.choose` sets Rlvl as the least that keeps y 25 mV above Mbc's drain plus its saturation voltage at every corner with each corner's rppd factor, and tries Mbc at M2's current density and at two and four times it, keeping the one that leaves y the most room under VDD. Until bias_dac5 is sized, ideal current sources stand in for its output and sink in every run of the sizing and the half check. The source and the mirror branch that feeds it, twice the source, count in the 0.3 mA allotment, so Mb is the largest of 4 and 2 fingers that fits.
+A diode-connected replica runs at VDS = VGS while M1's drain sits one cascode VGS under VDD, so its current fell 11 % from tt to ss_hot. Mb's drain is therefore held by Mbc, a slice of M2 whose gate is on VCAS, and VB is the output of a loop. bias_dac5's output feeds node y, the top of Mbc, and a level-shift resistor Rlvl carries a fixed sink current from y down to VB, so y sits high enough above Mb's drain for Mbc to stay saturated. Mb then carries exactly the source less the sink, and M1 follows it through the finger ratio at every corner. Mbk, a diode from y to VB, is off once VB has settled and clamps y while VB charges. `replica.choose` sets Rlvl as the least that keeps y 25 mV above Mbc's drain plus its saturation voltage at every corner with each corner's rppd factor, and tries Mbc at M2's current density and at two and four times it, each in a process of its own, keeping the one that leaves y the most room under VDD. Until bias_dac5 is sized, ideal current sources stand in for its output and sink in every run of the sizing and the half check. The source and the mirror branch that feeds it, twice the source, count in the 0.3 mA allotment, so Mb is the largest of 4 and 2 fingers that fits.
 
 | Corner | Half current (mA) | M1 drain (V) | VB (V) | y under VDD (mV) |
 |---|---|---|---|---|
@@ -355,7 +355,7 @@ bias_dac5 is not built, so four ideal elements stand in for it, and the block is
 
 Every bench also checks its operating point. A reference copy of the block, terminated as in the op bench, runs beside the one under test, and the measurement fails the run when VB lies more than 5 % from the copy's VB, or when RFINP, RFINN, OUTP, OUTN, EN or D0 to D4 carries more than 1 uA of DC current through its 0 V sense source. `tests/test_bench.py` runs each deck on known networks through the same measurement: S11 and S12 of a series RLC and of a through, a differential and common-mode load with its port order swapped, a divider into cmix and a 6 dB pad at 85 C and -40 C, each against its hand value (the pad within 0.05 dB of its analytic NF).
 
-The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a fresh clone of commit COMMIT. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
+The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a fresh clone of commit 42ee5df. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
 
 | Corner | Worst S11 (dB) | Least gain (dB) | Greatest NF (dB) | Supply current (mA) | Worst S12 (dB) | Current with EN low (uA) |
 |---|---|---|---|---|---|---|
@@ -364,7 +364,7 @@ The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a 
 | ff_cold | -9.15 | 18.24 | 2.02 | 5.18 | -44.76 | 0.0008 |
 | limit | at most -10 | at least 14 | at most 5 | at most 6 | at most -35 | at most 1 |
 
-The gain, NF and current hold at every corner. S11 misses at ff_cold at 3.1 GHz, because the schematic holds none of the capacitance that the sizing takes from the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output), and the input match was sized with it. With those capacitors added to the schematic's netlist by hand, and the same decks and measurement run outside sign-off, S11 is -13.04, -12.35 and -11.57 dB, the least gain 18.87, 18.09 and 19.58 dB and the NF 2.91, 3.78 and 2.09 dB at tt, ss_hot and ff_cold. Those lie within 0.7 dB of the half check in S11 and 0.2 dB in gain, while the NF is 0.3 dB lower, because the half check takes each MIM at Q 50 and the kit's cmim model carries 55 mohm. The miss stands in `signoff/pending` until the extracted block replaces the schematic. The largest gain difference between the halves over 40 mismatch samples at tt is 0.267 dB.
+The gain, NF and current hold at every corner. S11 misses at ff_cold at 3.1 GHz, because the schematic holds none of the capacitance that the sizing takes from the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output), and the input match was sized with it. With those capacitors added by hand to the netlist in the run folders of a `signoff run` on the tree of commit 42ee5df, and those decks run again with ngspice and the same measurement, S11 is -13.04, -12.35 and -11.57 dB, the least gain 18.87, 18.09 and 19.58 dB and the NF 2.91, 3.78 and 2.09 dB at tt, ss_hot and ff_cold. Those lie within 0.7 dB of the half check in S11 and 0.2 dB in gain, while the NF is 0.3 dB lower, because the half check takes each MIM at Q 50 and the kit's cmim model carries 55 mohm. The miss stands in `signoff/pending` until the extracted block replaces the schematic. The largest gain difference between the halves over 40 mismatch samples at tt is 0.267 dB.
 
 ### Predicted and simulated figures
 
@@ -384,6 +384,15 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
 | Ls halved in the record | `ls_halved.patch` halves Ls in the committed record, the element and its spiral's geometry together | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` (entry `ls_halved_invariant`), and spec:s11/schematic (entry `ls_halved_s11`, a listed miss, because the clean schematic already misses S11 at ff_cold) |
 | M1 width cut | `m1_width_cut.patch` cuts M1 from 64 to 24 fingers in the committed record and leaves the replica as it is | `make views layout extract` | spec:gain/schematic (entry `m1_width_cut_gain`) and spec:nf/schematic (entry `m1_width_cut_nf`) |
+
+The runs that cover the first four findings of the design review (`doc/design_review.rst` keeps each with its figures) are these.
+
+| Finding | Covered by |
+|---|---|
+| DR1, DC-coupled input collapses the bias | the operating-point check of every bench in `signoff run` (VB within 5 % of the reference copy's, no port over 1 uA), and `tests/test_bench.py` just inside and just past both bounds |
+| DR2, NF bench source at 317 K | `tests/test_measure.py` and `tests/test_bench.py`, a 6 dB pad at 85 C and -40 C against its analytic NF, the second through the noise bench of uwb_lna |
+| DR3, M1 width cut survives a derived replica | the `m1_width_cut_gain` and `m1_width_cut_nf` entries in `signoff run`, both caught |
+| DR4, Ls halved lands at the S11 edge | the `ls_halved_invariant` entry in `signoff run`, caught, and the `ls_halved_s11` entry, listed as a miss while the clean schematic misses S11 at ff_cold |
 
 ## Repository
 
