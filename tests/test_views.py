@@ -338,3 +338,9 @@ def test_netlist_is_the_same_with_the_cell_symbols_built(block_views, tmp_path):
     beside = views.netlist(schematic, tmp_path / "beside.spice").read_text()
     assert alone.splitlines()[1:] == beside.splitlines()[1:]
     assert alone.splitlines()[1:] == (block_views["folder"] / "lna_input.spice").read_text().splitlines()[1:]
+
+
+def test_bench_measurement_reads_the_ports_the_decks_sense():
+    from yucsize import bench
+    print(f"decks sense {views.SENSED}, the measurement reads {bench.SENSED}", flush=True)
+    assert bench.SENSED == views.SENSED

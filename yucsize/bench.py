@@ -96,25 +96,10 @@ def supply(folder):
     return {"idd_ma": row["idd"] * 1e3, "ipd_ua": row["ipd"] * 1e6}
 
 
-def sweep(path, frequency):
-    """Refuse a sweep of fewer than two points, or one that does not rise from a positive frequency."""
-    if len(frequency) < 2:
-        raise InputError(path, f"holds {len(frequency)} point, a band needs at least 2")
-    if frequency[0] <= 0:
-        raise InputError(path, f"first frequency {frequency[0]:g} Hz is not positive")
-    if np.any(np.diff(frequency) <= 0):
-        row = int(np.argmax(np.diff(frequency) <= 0)) + 1
-        raise InputError(path, f"frequency does not rise from row to row ({frequency[row]:.9g} Hz after "
-                               f"{frequency[row - 1]:.9g} Hz)")
-
-
 def in_band(path, frequency, f_low, f_high):
     """The points of a sweep from f_low to f_high, refused where the sweep does not rise or cover the band."""
-    sweep(path, frequency)
-    if frequency[0] > f_low * (1 + EDGE_TOLERANCE):
-        raise InputError(path, f"starts at {frequency[0]:.9g} Hz, above the band's low edge {f_low:.9g} Hz")
-    if frequency[-1] < f_high * (1 - EDGE_TOLERANCE):
-        raise InputError(path, f"ends at {frequency[-1]:.9g} Hz, below the band's high edge {f_high:.9g} Hz")
+    measure.check_sweep(path, frequency)
+    measure.check_band(path, frequency, f_low, f_high)
     return (frequency >= f_low * (1 - EDGE_TOLERANCE)) & (frequency <= f_high * (1 + EDGE_TOLERANCE))
 
 
@@ -149,7 +134,7 @@ def scattering(folder, z0_ohm):
         data = ngspice.read_columns(path, SP_HEADER)
         if frequency is None:
             frequency = data[:, 0]
-            sweep(path, frequency)
+            measure.check_sweep(path, frequency)
         elif data.shape[0] != frequency.size or not np.array_equal(data[:, 0], frequency):
             raise InputError(path, "holds other frequencies than sp1.txt")
         columns = data[:, 1:].reshape(-1, SP_PORTS, 4)

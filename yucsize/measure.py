@@ -35,20 +35,34 @@ def read_noise(path, points=None):
     """
     path = Path(path)
     data = ngspice.read_columns(path, HEADER, points)
-    if len(data) < 2:
-        raise InputError(path, f"holds {len(data)} point, a band needs at least 2")
     frequency, density = data[:, 0], data[:, 1]
 
     # Check the scale, then the density
-    if frequency[0] <= 0:
-        raise InputError(path, f"first frequency {frequency[0]:g} Hz is not positive")
-    if np.any(np.diff(frequency) <= 0):
-        row = int(np.argmax(np.diff(frequency) <= 0)) + 1
-        raise InputError(path, f"frequency does not rise from row to row ({frequency[row]:g} Hz after {frequency[row - 1]:g} Hz)")
+    check_sweep(path, frequency)
     if np.any(density <= 0):
         row = int(np.argmax(density <= 0))
         raise InputError(path, f"input-referred noise {density[row]:g} V^2/Hz at {frequency[row]:g} Hz is not positive")
     return frequency, density
+
+
+def check_sweep(path, frequency):
+    """Refuse a sweep of fewer than two points, or one that does not rise from a positive frequency."""
+    if len(frequency) < 2:
+        raise InputError(path, f"holds {len(frequency)} point, a band needs at least 2")
+    if frequency[0] <= 0:
+        raise InputError(path, f"first frequency {frequency[0]:g} Hz is not positive")
+    if np.any(np.diff(frequency) <= 0):
+        row = int(np.argmax(np.diff(frequency) <= 0)) + 1
+        raise InputError(path, f"frequency does not rise from row to row ({frequency[row]:.9g} Hz after "
+                               f"{frequency[row - 1]:.9g} Hz)")
+
+
+def check_band(path, frequency, f_low_hz, f_high_hz):
+    """Refuse a sweep that does not reach both band edges."""
+    if frequency[0] > f_low_hz * (1 + EDGE_TOLERANCE):
+        raise InputError(path, f"starts at {frequency[0]:.9g} Hz, above the band's low edge {f_low_hz:.9g} Hz")
+    if frequency[-1] < f_high_hz * (1 - EDGE_TOLERANCE):
+        raise InputError(path, f"ends at {frequency[-1]:.9g} Hz, below the band's high edge {f_high_hz:.9g} Hz")
 
 
 def noise_figure_db(frequency_hz, inoise_v2_per_hz, rs_ohm):
@@ -88,10 +102,7 @@ def nf_max_db(path, rs_ohm, f_low_hz, f_high_hz):
     frequency, density = read_noise(path)
 
     # Check that the points cover the band
-    if frequency[0] > f_low_hz * (1 + EDGE_TOLERANCE):
-        raise InputError(path, f"starts at {frequency[0]:.9g} Hz, above the band's low edge {f_low_hz:.9g} Hz")
-    if frequency[-1] < f_high_hz * (1 - EDGE_TOLERANCE):
-        raise InputError(path, f"ends at {frequency[-1]:.9g} Hz, below the band's high edge {f_high_hz:.9g} Hz")
+    check_band(path, frequency, f_low_hz, f_high_hz)
 
     # Take both edges and the points between them
     inside = (frequency > f_low_hz) & (frequency < f_high_hz)
