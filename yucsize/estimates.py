@@ -146,24 +146,11 @@ def read_capacitors(path):
     if version is None:
         raise InputError(path, "names no klayout-pex version in its header")
 
-    lines = extract.joined_lines(text)
-
-    netlist = None
-    ended = False
-    for number, line in lines:
-        words = line.split()
+    name, ports, body = extract.subcircuit(path, text)
+    netlist = Capacitors(path, name, ports, [], version.group(1))
+    for number, line, words in body:
         keyword = words[0].lower()
-        if ended:
-            raise InputError(path, f"line {number} follows .ENDS: {line!r}")
-        if keyword == ".subckt":
-            if netlist is not None or len(words) < 2:
-                raise InputError(path, f"line {number} is a second or empty .SUBCKT: {line!r}")
-            netlist = Capacitors(path, words[1], words[2:], [], version.group(1))
-        elif netlist is None:
-            raise InputError(path, f"line {number} comes before .SUBCKT: {line!r}")
-        elif keyword == ".ends":
-            ended = True
-        elif keyword[0] in "cr":
+        if keyword[0] in "cr":
             if len(words) != 4:
                 raise InputError(path, f"line {number} is not an element of two nets and a value: {line!r}")
             try:
@@ -181,10 +168,6 @@ def read_capacitors(path):
             netlist.devices.append((nets[:-1], nets[-1]))
         else:
             raise InputError(path, f"line {number} is no capacitor, resistor or device: {line!r}")
-    if netlist is None:
-        raise InputError(path, "holds no .SUBCKT")
-    if not ended:
-        raise InputError(path, f"subcircuit {netlist.name} has no .ENDS; the file is cut short")
     if not netlist.rows:
         raise InputError(path, f"subcircuit {netlist.name} holds no capacitor")
     return netlist

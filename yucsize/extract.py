@@ -341,6 +341,35 @@ def joined_lines(text):
     return lines
 
 
+def subcircuit(path, text):
+    """The name, ports and statements of the one .SUBCKT of a netlist, each statement as its line number, text and words.
+
+    Nothing may come before the .SUBCKT or after its .ENDS, and a file without the .ENDS is cut short.
+    """
+    name, ports, body = None, None, []
+    ended = False
+    for number, line in joined_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if ended:
+            raise InputError(path, f"line {number} follows .ENDS: {line!r}")
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise InputError(path, f"line {number} is a second or empty .SUBCKT: {line!r}")
+            name, ports = words[1], words[2:]
+        elif name is None:
+            raise InputError(path, f"line {number} comes before .SUBCKT: {line!r}")
+        elif keyword == ".ends":
+            ended = True
+        else:
+            body.append((number, line, words))
+    if name is None:
+        raise InputError(path, "holds no .SUBCKT")
+    if not ended:
+        raise InputError(path, f"subcircuit {name} has no .ENDS; the file is cut short")
+    return name, ports, body
+
+
 def read_netlist(path):
     """The subcircuit of a klayout-pex 2.5D netlist: ports, device lines and capacitors by number."""
     path = Path(path)
@@ -351,24 +380,11 @@ def read_netlist(path):
     except OSError as error:
         raise InputError(path, f"cannot be read ({error.strerror})") from None
 
-    lines = joined_lines(text)
-
-    netlist = None
-    ended = False
-    for number, line in lines:
-        words = line.split()
+    name, ports, body = subcircuit(path, text)
+    netlist = Netlist(name, ports, [], {})
+    for number, line, words in body:
         keyword = words[0].lower()
-        if ended:
-            raise InputError(path, f"line {number} follows .ENDS: {line!r}")
-        if keyword == ".subckt":
-            if netlist is not None or len(words) < 2:
-                raise InputError(path, f"line {number} is a second or empty .SUBCKT: {line!r}")
-            netlist = Netlist(words[1], words[2:], [], {})
-        elif netlist is None:
-            raise InputError(path, f"line {number} comes before .SUBCKT: {line!r}")
-        elif keyword == ".ends":
-            ended = True
-        elif keyword.startswith("c"):
+        if keyword.startswith("c"):
             match = CAPACITOR_NAME.match(words[0])
             if len(words) != 4 or not match:
                 raise InputError(path, f"line {number} is not a capacitor Cext_N of two nets and a value: {line!r}")
@@ -387,10 +403,6 @@ def read_netlist(path):
             netlist.devices.append((words[0], nets[:-1], nets[-1], parameters))
         else:
             raise InputError(path, f"line {number} is no capacitor or device of a 2.5D netlist: {line!r}")
-    if netlist is None:
-        raise InputError(path, "holds no .SUBCKT")
-    if not ended:
-        raise InputError(path, f"subcircuit {netlist.name} has no .ENDS; the file is cut short")
     return netlist
 
 
