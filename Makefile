@@ -13,7 +13,7 @@ NETLIST := $(BUILT)/lna_core.spice
 INPUT_NETLIST := $(BUILT)/lna_input.spice
 MODEL := $(BUILT)/inductor2.spice
 BLOCK_NETLIST := $(BUILT)/uwb_lna.spice
-BENCHES := op sp ac noise
+BENCHES := op sp ac noise iip3 startup
 DECKS := $(BENCHES:%=$(BUILT)/%.sp)
 GDS := build/gds/lna_core.gds
 INPUT_GDS := build/gds/lna_input.gds
@@ -21,7 +21,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise check-record compare test clean
+.PHONY: all env sweep size views commit-views layout extract check-guard-ring check-equation7 check-device-noise check-record check-cascade compare test clean
 
 all: env sweep size views layout extract
 
@@ -103,6 +103,10 @@ check-device-noise: $(VENV)/.done $(TABLES)
 check-record: $(VENV)/.done $(TABLES)
 	$(PY) -m yucsize check $(RECORD)
 
+# Hold the simulated cascade with a behavioural mixer against Equations 1 and 2
+check-cascade: $(VENV)/.done $(NETLIST) $(INPUT_NETLIST) $(BLOCK_NETLIST)
+	$(PY) -m yucsize.cascade_bench
+
 # Hold sign-off's schematic figures against the record's predictions
 compare: $(VENV)/.done
 	$(PY) -m yucsize compare $(RECORD)
@@ -110,6 +114,7 @@ compare: $(VENV)/.done
 test: $(VENV)/.done
 	@start=$$(date +%s); $(MAKE) --no-print-directory check-record; status=$$?; echo "check-record took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory check-cascade; status=$$?; echo "check-cascade took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/uwb_lna.toml; status=$$?; echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory compare; status=$$?; echo "compare took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -75,7 +75,7 @@ let point = 1
 setscale point
 wrdata op.txt vb_ref vb i_rfinp i_rfinn i_outp i_outn i_en i_d0 i_d1 i_d2 i_d3 i_d4
 
-* Drive each port in turn, writing every port's voltage and the current into the block
+* Drive each port in turn over the band, writing every port's voltage and the current into the block
 alter @vp1[acmag] = 1
 ac lin 39 $&f_low $&f_high
 let v1_re = real(v(rfinp))
@@ -155,6 +155,88 @@ let v4_im = imag(v(outn))
 let i4_re = real(i(vi_outn))
 let i4_im = imag(i(vi_outn))
 wrdata sp4.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im v3_re v3_im i3_re i3_im v4_re v4_im i4_re i4_im
+alter @vp4[acmag] = 0
+
+* Drive each port in turn again over the wide sweep for mu
+alter @vp1[acmag] = 1
+ac dec 50 1e+08 2e+10
+let v1_re = real(v(rfinp))
+let v1_im = imag(v(rfinp))
+let i1_re = real(i(vi_rfinp))
+let i1_im = imag(i(vi_rfinp))
+let v2_re = real(v(rfinn))
+let v2_im = imag(v(rfinn))
+let i2_re = real(i(vi_rfinn))
+let i2_im = imag(i(vi_rfinn))
+let v3_re = real(v(outp))
+let v3_im = imag(v(outp))
+let i3_re = real(i(vi_outp))
+let i3_im = imag(i(vi_outp))
+let v4_re = real(v(outn))
+let v4_im = imag(v(outn))
+let i4_re = real(i(vi_outn))
+let i4_im = imag(i(vi_outn))
+wrdata wide1.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im v3_re v3_im i3_re i3_im v4_re v4_im i4_re i4_im
+alter @vp1[acmag] = 0
+alter @vp2[acmag] = 1
+ac dec 50 1e+08 2e+10
+let v1_re = real(v(rfinp))
+let v1_im = imag(v(rfinp))
+let i1_re = real(i(vi_rfinp))
+let i1_im = imag(i(vi_rfinp))
+let v2_re = real(v(rfinn))
+let v2_im = imag(v(rfinn))
+let i2_re = real(i(vi_rfinn))
+let i2_im = imag(i(vi_rfinn))
+let v3_re = real(v(outp))
+let v3_im = imag(v(outp))
+let i3_re = real(i(vi_outp))
+let i3_im = imag(i(vi_outp))
+let v4_re = real(v(outn))
+let v4_im = imag(v(outn))
+let i4_re = real(i(vi_outn))
+let i4_im = imag(i(vi_outn))
+wrdata wide2.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im v3_re v3_im i3_re i3_im v4_re v4_im i4_re i4_im
+alter @vp2[acmag] = 0
+alter @vp3[acmag] = 1
+ac dec 50 1e+08 2e+10
+let v1_re = real(v(rfinp))
+let v1_im = imag(v(rfinp))
+let i1_re = real(i(vi_rfinp))
+let i1_im = imag(i(vi_rfinp))
+let v2_re = real(v(rfinn))
+let v2_im = imag(v(rfinn))
+let i2_re = real(i(vi_rfinn))
+let i2_im = imag(i(vi_rfinn))
+let v3_re = real(v(outp))
+let v3_im = imag(v(outp))
+let i3_re = real(i(vi_outp))
+let i3_im = imag(i(vi_outp))
+let v4_re = real(v(outn))
+let v4_im = imag(v(outn))
+let i4_re = real(i(vi_outn))
+let i4_im = imag(i(vi_outn))
+wrdata wide3.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im v3_re v3_im i3_re i3_im v4_re v4_im i4_re i4_im
+alter @vp3[acmag] = 0
+alter @vp4[acmag] = 1
+ac dec 50 1e+08 2e+10
+let v1_re = real(v(rfinp))
+let v1_im = imag(v(rfinp))
+let i1_re = real(i(vi_rfinp))
+let i1_im = imag(i(vi_rfinp))
+let v2_re = real(v(rfinn))
+let v2_im = imag(v(rfinn))
+let i2_re = real(i(vi_rfinn))
+let i2_im = imag(i(vi_rfinn))
+let v3_re = real(v(outp))
+let v3_im = imag(v(outp))
+let i3_re = real(i(vi_outp))
+let i3_im = imag(i(vi_outp))
+let v4_re = real(v(outn))
+let v4_im = imag(v(outn))
+let i4_re = real(i(vi_outn))
+let i4_im = imag(i(vi_outn))
+wrdata wide4.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im v3_re v3_im i3_re i3_im v4_re v4_im i4_re i4_im
 alter @vp4[acmag] = 0
 .endc
 .end

@@ -13,15 +13,17 @@ import pytest
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from scipy import constants
 
-from yucsize import bench, ngspice, views
+from yucsize import bench, ngspice, stability, views
+from yucsize.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 PARAMETERS = {"vdd": 1.2, "f_low": 3.1e9, "f_high": 5.0e9, "rs_diff": 100.0, "cmix": 150e-15, "iref": 10e-6,
-              "topmetal_rsh_factor": 1.0}
+              "topmetal_rsh_factor": 1.0, "f_tone": 4e9}
 Z0_OHM = PARAMETERS["rs_diff"] / 2
 FREQUENCY = np.linspace(PARAMETERS["f_low"], PARAMETERS["f_high"], views.FREQUENCY_POINTS)
-OUTPUTS = {"op": ["op.txt", "supply.txt"], "sp": ["op.txt", "sp1.txt", "sp2.txt", "sp3.txt", "sp4.txt"],
+OUTPUTS = {"op": ["op.txt", "supply.txt"],
+           "sp": ["op.txt"] + [f"{prefix}{port}.txt" for prefix in ("sp", "wide") for port in range(1, 5)],
            "ac": ["op.txt", "ac.txt"], "noise": ["op.txt", "noise.txt"]}
 TOLERANCE_DB = 1e-4
 NF_TOLERANCE_DB = 0.05
@@ -37,6 +39,12 @@ RLC = {"r_ohm": 10.0, "l_h": 2e-9, "c_f": 0.8e-12, "bleed_ohm": BLEED_OHM}
 LOAD = {"diff_ohm": 200.0, "ground_ohm": 150.0}
 DIVIDER = {"series_ohm": 25.0, "shunt_p_ohm": 1000.0, "shunt_n_ohm": 800.0}
 PAD = {"series_ohm": 16.61, "shunt_ohm": 66.93}
+NEGATIVE = {"negative_ohm": -200.0, "l_h": 8e-9, "c_f": 0.2e-12}
+
+# Wide sweep as ngspice lays out dec 50 from 0.1 to 20 GHz: floor(50 log10(200)) = floor(115.05) equal steps
+WIDE_STEPS = 115
+WIDE = np.geomspace(stability.START_HZ, stability.STOP_HZ, WIDE_STEPS + 1)
+MU_TOLERANCE = 1e-7
 
 
 def say(text):
@@ -198,6 +206,11 @@ def test_sp_of_through(tmp_path):
     assert values["s12_max_db"] == pytest.approx(s12_db, abs=TOLERANCE_DB)
     assert values["s21_min_db"] == pytest.approx(s21_db, abs=TOLERANCE_DB)
 
+    # Every lossless two-port has mu of exactly 1, so only the files' rounding is left
+    say(f"  hand: mu 1 in both modes, off by {values['mu_dd_min'] - 1:+.3g} and {values['mu_cc_min'] - 1:+.3g}")
+    assert values["mu_dd_min"] == pytest.approx(1, abs=1e-9)
+    assert values["mu_cc_min"] == pytest.approx(1, abs=1e-9)
+
 
 def load_hand():
     """Sdd11 and Scc11 of the loaded through, from its differential and common-mode half circuits."""
@@ -208,9 +221,14 @@ def load_hand():
 
 
 def swap_rfinn_and_outp(source, target):
-    """Copy an sp run folder with RFINN's and OUTP's columns exchanged in every file, and their files too."""
+    """Copy an sp run folder with RFINN's and OUTP's columns exchanged in every sp file, and their files too.
+
+    The wide files are copied as they are, because exchanged they pair each input with the output it is wired to,
+    and that differential two-port is two shorts with no mu.
+    """
     target.mkdir()
-    (target / "op.txt").write_text((source / "op.txt").read_text())
+    for name in ["op.txt"] + [f"wide{port}.txt" for port in range(1, 5)]:
+        (target / name).write_text((source / name).read_text())
     order = [0, 2, 1, 3]
     for driven in range(4):
         header, *lines = (source / f"sp{order[driven] + 1}.txt").read_text().splitlines()
@@ -242,6 +260,11 @@ def test_mixed_mode_of_known_load(tmp_path):
     np.testing.assert_allclose(mixed[:, 0:2, 2:4], 0, atol=1e-9)
     say(f"  Sdd11 {db(mixed[0, 0, 0]):.4f} dB and Scc11 {db(mixed[0, 2, 2]):.4f} dB at 3.1 GHz, "
         f"hand {db(sdd11[0]):.4f} and {db(scc11[0]):.4f} dB")
+
+    # A short on the output shorts the input of a shunt across a through, so mu is 1 in both modes, loss or not
+    say(f"  hand: mu 1 in both modes, off by {values['mu_dd_min'] - 1:+.3g} and {values['mu_cc_min'] - 1:+.3g}")
+    assert values["mu_dd_min"] == pytest.approx(1, abs=1e-9)
+    assert values["mu_cc_min"] == pytest.approx(1, abs=1e-9)
 
     # Exchange RFINN with OUTP in the data, which must read as another figure
     swapped = swap_rfinn_and_outp(tmp_path / "run", tmp_path / "swapped")
@@ -290,6 +313,100 @@ def test_noise_of_resistive_pad(tmp_path, temp_c, expected_db):
     assert PARAMETERS["f_low"] <= values["nf_max_hz"] <= PARAMETERS["f_high"]
 
 
+# Hand values of the wide sweep, each mode a two-port between its own port impedance
+
+def series(z_ohm):
+    return 1, z_ohm, 0, 1
+
+
+def shunt(y_siemens):
+    return 1, 0, y_siemens, 1
+
+
+def chain(*stages):
+    """The ABCD matrix of stages in cascade, each (A, B, C, D)."""
+    a, b, c, d = 1, 0, 0, 1
+    for next_a, next_b, next_c, next_d in stages:
+        a, b, c, d = a * next_a + b * next_c, a * next_b + b * next_d, c * next_a + d * next_c, c * next_b + d * next_d
+    return a, b, c, d
+
+
+def mu_hand(abcd, z_ohm):
+    """mu from the definition, of the S that an ABCD matrix gives between ports of z_ohm."""
+    a, b, c, d = abcd
+    total = a + b / z_ohm + c * z_ohm + d
+    s11, s22 = (a + b / z_ohm - c * z_ohm - d) / total, (-a + b / z_ohm - c * z_ohm + d) / total
+    s12, s21 = 2 * (a * d - b * c) / total, 2 / total
+    delta = s11 * s22 - s12 * s21
+    return np.broadcast_to((1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21)), WIDE.shape)
+
+
+def held_mu(values, mode, hand):
+    least = int(np.argmin(hand))
+    say(f"  hand: mu_{mode} {hand[0]:.9g} at {WIDE[0]:.4g} Hz, least {hand[least]:.9g} at {WIDE[least]:.4g} Hz; "
+        f"measured {values[f'mu_{mode}_min']:.9g} at {values[f'mu_{mode}_min_hz']:.4g} Hz")
+    assert values[f"mu_{mode}_min"] == pytest.approx(hand[least], rel=MU_TOLERANCE)
+    assert values[f"mu_{mode}_min_hz"] == pytest.approx(WIDE[least], rel=1e-8)
+
+
+def pad_mu(scale, z_ohm, cmix_f=PARAMETERS["cmix"]):
+    """mu of both pads as one mode sees them, the pads' resistors times scale and the mixer loads over it."""
+    return mu_hand(chain(series(scale * PAD["series_ohm"]), shunt(1 / (scale * PAD["shunt_ohm"])),
+                         series(scale * PAD["series_ohm"]), shunt(2j * np.pi * WIDE * cmix_f / scale)), z_ohm)
+
+
+def test_pad_mu_arithmetic():
+    say("working mu of the 6 dB pad without the mixer loads by hand")
+    # Into the pad: 16.61 + 66.93 || (16.61 + 50) = 16.61 + 33.385 = 49.995 ohm, so S11 = S22 = -5.192e-5
+    # Through it: 33.385 / 99.995 of the EMF at the middle, 50 / 66.61 of that out, so S21 = 2 x 0.250612 = 0.501224
+    # Delta = S11^2 - S21^2 = -0.251226, |S22 - Delta S11*| = 5.192e-5 x 1.251226 = 6.496e-5
+    # mu = (1 - 2.7e-9) / (0.251226 + 0.000065) = 3.97946, against 1 / |S21|^2 = 3.98049 of a matched pad
+    for mode, scale, z_ohm in (("dd", 2, 2 * Z0_OHM), ("cc", 0.5, Z0_OHM / 2)):
+        value = pad_mu(scale, z_ohm, cmix_f=0)[0]
+        say(f"  mu_{mode} {value:.6f}")
+        assert value == pytest.approx(3.97946, abs=1e-5)
+
+
+def test_mu_of_resistive_pad(tmp_path):
+    simulate(tmp_path, "sp", "pad", **PAD)
+    values, _ = measured("sp", tmp_path, command_line=True)
+    frequency, _ = bench.mixed_mode(tmp_path, PARAMETERS["rs_diff"], "wide")
+    np.testing.assert_allclose(frequency, WIDE, rtol=1e-12)
+
+    # Put both pads in series between 2 Z0 for the differential two-port, and in parallel between Z0/2 for the other
+    held_mu(values, "dd", pad_mu(2, 2 * Z0_OHM))
+    held_mu(values, "cc", pad_mu(0.5, Z0_OHM / 2))
+    assert values["mu_dd_min"] > 1 and values["mu_cc_min"] > 1
+
+
+def test_mu_of_negative_input(tmp_path):
+    simulate(tmp_path, "sp", "negative", **NEGATIVE)
+    values, _ = measured("sp", tmp_path, command_line=True)
+
+    # Put the branch and half the mixer load across the differential two-port, and only the mixer loads on the other
+    # At the branch's resonance near 4 GHz it is -200 ohm across 100 ohm ports, y = -0.5, so mu is near 1/3
+    omega = 2 * np.pi * WIDE
+    branch = NEGATIVE["negative_ohm"] + 1j * omega * NEGATIVE["l_h"] + 1 / (1j * omega * NEGATIVE["c_f"])
+    held_mu(values, "dd", mu_hand(shunt(1 / branch + 1j * omega * PARAMETERS["cmix"] / 2), 2 * Z0_OHM))
+    assert values["mu_dd_min"] < 1
+
+    # Check the lossless common mode at 1 alone, since its least point is the files' rounding
+    say(f"  hand: mu_cc 1, off by {values['mu_cc_min'] - 1:+.3g}")
+    assert values["mu_cc_min"] == pytest.approx(1, abs=1e-9)
+
+
+def test_open_block_is_refused(tmp_path):
+    simulate(tmp_path, "sp", "open")
+    err = refusal("sp", tmp_path, command_line=True)
+    assert err.startswith(f"error: {tmp_path / 'sp1.txt'}: Sdd12 is zero at ")
+
+    # Take mu alone, which the in-band figures come before
+    with pytest.raises(InputError) as refused:
+        bench.stability_figures(tmp_path, PARAMETERS["rs_diff"])
+    say(f"  mu alone: {refused.value}")
+    assert str(refused.value).startswith(f"{tmp_path / 'wide1.txt'}: Sdd: S matrix 0 has S12 S21 = 0 ")
+
+
 # Synthesized run folders
 
 def write_wrdata(path, header, rows):
@@ -304,18 +421,11 @@ def write_op(folder, vb_ratio=1.0, currents=None):
     write_wrdata(folder / "op.txt", bench.OP_HEADER, [[1.0, vb_ref, vb_ref * vb_ratio] + list(currents.values())])
 
 
-def write_sp(folder, s11, s12, s21, s22=0.1, frequency=FREQUENCY):
-    """sp files of two equal, uncoupled legs RFINP to OUTP and RFINN to OUTN, each port driven by a unit wave.
+def write_ports(folder, prefix, single, frequency):
+    """Files prefix1..4 of a single-ended S, each port driven by a unit wave.
 
-    Each leg's S is then Sdd and Scc, and V = sqrt(Z0) (a + b), I = (a - b) / sqrt(Z0) at every pin.
+    V = sqrt(Z0) (a + b) and I = (a - b) / sqrt(Z0) at every pin.
     """
-    shape = np.shape(frequency)
-    single = np.zeros(shape + (4, 4), dtype=complex)
-    for first, second in ((0, 2), (1, 3)):
-        single[:, first, first] = np.broadcast_to(s11, shape)
-        single[:, first, second] = np.broadcast_to(s12, shape)
-        single[:, second, first] = np.broadcast_to(s21, shape)
-        single[:, second, second] = np.broadcast_to(s22, shape)
     root = math.sqrt(Z0_OHM)
     for driven in range(4):
         incident = np.zeros(4)
@@ -325,7 +435,41 @@ def write_sp(folder, s11, s12, s21, s22=0.1, frequency=FREQUENCY):
         columns = [frequency]
         for port in range(4):
             columns += [voltage[:, port].real, voltage[:, port].imag, current[:, port].real, current[:, port].imag]
-        write_wrdata(folder / f"sp{driven + 1}.txt", bench.SP_HEADER, np.column_stack(columns))
+        write_wrdata(folder / f"{prefix}{driven + 1}.txt", bench.SP_HEADER, np.column_stack(columns))
+
+
+def write_sp(folder, s11, s12, s21, s22=0.1, frequency=FREQUENCY):
+    """sp files of two equal, uncoupled legs RFINP to OUTP and RFINN to OUTN, so each leg's S is Sdd and Scc."""
+    shape = np.shape(frequency)
+    single = np.zeros(shape + (4, 4), dtype=complex)
+    for first, second in ((0, 2), (1, 3)):
+        single[:, first, first] = np.broadcast_to(s11, shape)
+        single[:, first, second] = np.broadcast_to(s12, shape)
+        single[:, second, first] = np.broadcast_to(s21, shape)
+        single[:, second, second] = np.broadcast_to(s22, shape)
+    write_ports(folder, "sp", single, frequency)
+
+
+# Waves D1, D2, C1, C2 from the waves of RFINP, RFINN, OUTP, OUTN
+MODES = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+def write_wide(folder, sdd, scc, frequency=WIDE):
+    """wide files of a block whose differential and common-mode two-ports are sdd and scc, neither converting."""
+    mixed = np.zeros((frequency.size, 4, 4), dtype=complex)
+    mixed[:, :2, :2] = sdd
+    mixed[:, 2:, 2:] = scc
+    write_ports(folder, "wide", MODES.T @ mixed @ MODES, frequency)
+
+
+def two_port_of_mu(mu, frequency=WIDE):
+    """Two-ports of S11 0.3, S22 0 and S21 4 turning with frequency, S12 set for mu = (1 - 0.3) / |S12 S21|."""
+    s21 = 4 * np.exp(-1j * frequency / 4e9)
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.3
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = 0.7 / np.broadcast_to(mu, frequency.shape) / s21
+    return s
 
 
 def write_ac(folder, gain_db, imbalance_db=0.0, frequency=FREQUENCY):
@@ -347,9 +491,9 @@ def write_supply(folder, idd_a=3e-3, ipd_a=0.5e-6):
     write_wrdata(folder / "supply.txt", bench.SUPPLY_HEADER, [[1.0, idd_a, ipd_a]])
 
 
-def profile(worst_db, other_db, rising):
+def profile(worst_db, other_db, rising, points=FREQUENCY.size):
     """Values over the band from other_db to worst_db, the worst at the high end when rising."""
-    values = np.linspace(other_db, worst_db, FREQUENCY.size)
+    values = np.linspace(other_db, worst_db, points)
     return values if rising else values[::-1]
 
 
@@ -361,6 +505,7 @@ def synthesized(folder, name):
         write_supply(folder)
     elif name == "sp":
         write_sp(folder, 0.2, 0.005, 4.0)
+        write_wide(folder, two_port_of_mu(1.5), two_port_of_mu(2.0))
     elif name == "ac":
         write_ac(folder, 18.0)
     else:
@@ -376,7 +521,7 @@ def phase(values_db):
 def test_sp_just_past_limits(tmp_path, rising):
     say(f"sp data with the worst Sdd11 -9.99 dB and Sdd12 -34.99 dB at the {'high' if rising else 'low'} end")
     sdd11, sdd12, sdd21 = profile(-9.99, -15, rising), profile(-34.99, -40, not rising), profile(9.0, 12.0, rising)
-    write_sp(synthesized(tmp_path, "op"), phase(sdd11), phase(sdd12), phase(sdd21))
+    write_sp(synthesized(tmp_path, "sp"), phase(sdd11), phase(sdd12), phase(sdd21))
     values, printed = measured("sp", tmp_path)
     assert printed["s11_max_db"] == "-9.99" and printed["s12_max_db"] == "-34.99" and printed["s21_min_db"] == "9"
     assert values["s11_max_hz"] == FREQUENCY[-1 if rising else 0]
@@ -411,7 +556,7 @@ def test_equal_worsts_go_to_the_lower_frequency(tmp_path):
     say("two equal worst points at 3.5 and 4.5 GHz in the sp, ac and noise data")
     values_db = np.full(FREQUENCY.size, -20.0)
     values_db[[8, 28]] = -9.5
-    write_sp(synthesized(tmp_path, "op"), phase(values_db), 0.005, 4.0)
+    write_sp(synthesized(tmp_path, "sp"), phase(values_db), 0.005, 4.0)
     write_ac(tmp_path, -values_db)
     write_noise(tmp_path, values_db / 2 + 15)
     assert measured("sp", tmp_path)[0]["s11_max_hz"] == FREQUENCY[8]
@@ -495,7 +640,7 @@ def test_sweep_off_the_band_is_refused(tmp_path, name, sweep):
         frequency = frequency[:-1]
     else:
         frequency[[5, 6]] = frequency[[6, 5]]
-    folder = synthesized(tmp_path, "op")
+    folder = synthesized(tmp_path, name)
     if name == "sp":
         write_sp(folder, 0.2, 0.005, 4.0, frequency=frequency)
     else:
@@ -511,6 +656,77 @@ def test_sp_files_of_other_sweeps_are_refused(tmp_path):
     write_sp(other, 0.2, 0.005, 4.0, frequency=FREQUENCY * (1 + 1e-6))
     (folder / "sp4.txt").write_text((other / "sp4.txt").read_text())
     assert refusal("sp", folder) == f"error: {folder / 'sp4.txt'}: holds other frequencies than sp1.txt\n"
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["worst_high", "worst_low"])
+@pytest.mark.parametrize("below", ["dd", "cc"])
+def test_mu_just_past_limit(tmp_path, below, rising):
+    above = "cc" if below == "dd" else "dd"
+    say(f"wide data with the least mu_{below} 0.999 at the {'high' if rising else 'low'} end and the least "
+        f"mu_{above} 1.001 at the other")
+    least = {below: profile(0.999, 1.5, rising, WIDE.size), above: profile(1.001, 1.2, not rising, WIDE.size)}
+    write_wide(synthesized(tmp_path, "sp"), two_port_of_mu(least["dd"]), two_port_of_mu(least["cc"]))
+    values, printed = measured("sp", tmp_path)
+    assert printed[f"mu_{below}_min"] == "0.999" and printed[f"mu_{above}_min"] == "1.001"
+    assert values[f"mu_{below}_min_hz"] == WIDE[-1 if rising else 0]
+    assert values[f"mu_{above}_min_hz"] == WIDE[0 if rising else -1]
+
+
+def test_equal_least_mu_goes_to_the_lower_frequency(tmp_path):
+    say("two equal least mu of 0.95, at wide points 30 and 80 in Sdd and at 35 and 85 in Scc")
+    mu = np.full(WIDE.size, 1.6)
+    mu[[30, 80]] = 0.95
+    write_wide(synthesized(tmp_path, "sp"), two_port_of_mu(mu), two_port_of_mu(mu[::-1]))
+    values, _ = measured("sp", tmp_path)
+    assert values["mu_dd_min_hz"] == pytest.approx(WIDE[30], rel=1e-8)
+    assert values["mu_cc_min_hz"] == pytest.approx(WIDE[35], rel=1e-8)
+
+
+def moved(index, factor):
+    frequency = WIDE.copy()
+    frequency[index] *= factor
+    return frequency
+
+
+# Each sweep with the start of its refusal, or None where it is measured
+SPARSE = "fewer than 50 points per decade"
+WIDE_SWEEPS = {
+    "late_start": (WIDE[1:], "starts at"), "early_start": (np.concatenate([[0.09e9], WIDE]), "starts at"),
+    "start_just_past": (moved(0, 1 + 2e-9), "starts at"), "start_just_inside": (moved(0, 1 + 0.5e-9), None),
+    "early_end": (WIDE[:-1], "ends at"), "late_end": (np.concatenate([WIDE, [21e9]]), "ends at"),
+    "end_just_past": (moved(-1, 1 - 2e-9), "ends at"), "end_just_inside": (moved(-1, 1 - 0.5e-9), None),
+    "one_step_fewer": (np.geomspace(stability.START_HZ, stability.STOP_HZ, WIDE_STEPS), "steps from"),
+    "step_just_past": (moved(60, 1 + 2e-9), "steps from"), "step_just_inside": (moved(60, 1 + 0.5e-9), None),
+    "hole": (np.delete(WIDE, 60), "steps from"),
+    "not_rising": (WIDE[[*range(5), 6, 5, *range(7, WIDE.size)]], "frequency does not rise"),
+    "finer": (np.geomspace(stability.START_HZ, stability.STOP_HZ, 200), None)}
+
+
+@pytest.mark.parametrize("sweep", WIDE_SWEEPS)
+def test_wide_sweep(tmp_path, sweep):
+    frequency, problem = WIDE_SWEEPS[sweep]
+    say(f"wide data whose sweep is {sweep.replace('_', ' ')}, {frequency.size} points from {frequency[0]:.10g} Hz "
+        f"to {frequency[-1]:.10g} Hz")
+    folder = synthesized(tmp_path, "sp")
+    write_wide(folder, two_port_of_mu(1.5, frequency), two_port_of_mu(2.0, frequency), frequency)
+    if problem is None:
+        values, _ = measured("sp", folder)
+        assert values["mu_dd_min"] == pytest.approx(1.5, rel=1e-9)
+        assert values["mu_cc_min"] == pytest.approx(2.0, rel=1e-9)
+    else:
+        err = refusal("sp", folder)
+        assert err.startswith(f"error: {folder / 'wide1.txt'}: {problem}")
+        assert problem != "steps from" or err.endswith(f"{SPARSE}\n")
+
+
+def test_wide_files_of_other_sweeps_are_refused(tmp_path):
+    say("wide3.txt swept over other frequencies than wide1.txt")
+    folder = synthesized(tmp_path, "sp")
+    other = tmp_path / "other"
+    other.mkdir()
+    write_wide(other, two_port_of_mu(1.5), two_port_of_mu(2.0), frequency=WIDE * (1 + 1e-6))
+    (folder / "wide3.txt").write_text((other / "wide3.txt").read_text())
+    assert refusal("sp", folder) == f"error: {folder / 'wide3.txt'}: holds other frequencies than wide1.txt\n"
 
 
 def test_refusal_from_the_command_line(tmp_path):

@@ -108,6 +108,15 @@ def test_gain_moves_the_cascade():
         f"({cascade.intercept_dbm(LNA_INTERCEPT_V, DIFFERENTIAL_OHM):.2f} dBm at 100 ohm)")
     figure_db, intercept_dbm = lna_with_mixer(1.0)
     assert figure_db == pytest.approx(9.02, abs=0.01)
+
+    # Check the mixer's term of Equation 2 against the LNA's
+    voltage_gain = 10 ** (LNA_GAIN_DB / 20) / 2
+    mixer_intercept_v = cascade.behavioural_mixer(voltage_gain, LNA_INTERCEPT_V)[1]
+    ratio = cascade.power_gain(voltage_gain) / mixer_intercept_v**2 * LNA_INTERCEPT_V**2
+    say(f"  mixer's term of Equation 2 is {ratio:.3f} times the LNA's")
+    assert ratio == pytest.approx(30.0)
+    assert intercept_dbm == pytest.approx(cascade.intercept_dbm(LNA_INTERCEPT_V, DIFFERENTIAL_OHM)
+                                          - 10 * math.log10(31), abs=1e-9)
     moved = {}
     for scale in (2.0, 0.5):
         moved[scale] = lna_with_mixer(scale)
@@ -115,6 +124,10 @@ def test_gain_moves_the_cascade():
         say(f"  G x {scale} moves NF by {moved_db - figure_db:+.3f} dB, IIP3 by {moved_dbm - intercept_dbm:+.3f} dB")
         assert abs(moved_db - figure_db) > 0.5
         assert abs(moved_dbm - intercept_dbm) > 0.5
+
+    # Check the intercept's moves by hand, 10 log10(61/31) and 10 log10(31/16)
+    assert moved[2.0][1] - intercept_dbm == pytest.approx(-10 * math.log10(61 / 31), abs=1e-9)
+    assert moved[0.5][1] - intercept_dbm == pytest.approx(10 * math.log10(31 / 16), abs=1e-9)
 
     # Check the direction, more gain lowering both the NF and the IIP3
     assert moved[2.0][0] < figure_db < moved[0.5][0]
@@ -125,10 +138,12 @@ def test_behavioural_mixer():
     factor, intercept_v = cascade.behavioural_mixer(3.75, 0.2)
     say(f"mixer at |vout/vs| 3.75 behind a 0.2 V LNA: F {factor:.3f}, {intercept_v:.4f} V at its input")
     assert factor == pytest.approx(10**1.9)
-    assert intercept_v == pytest.approx(0.75)
+    assert intercept_v == pytest.approx(0.75 / math.sqrt(30))
+    assert cascade.behavioural_mixer(3.75, 0.2, term_ratio=1.0)[1] == pytest.approx(0.75)
     assert cascade.behavioural_mixer(3.75, 0.2, nf_db=0.0)[0] == 1.0
     for arguments, name in (((0.0, 0.2), "voltage gain"), ((3.75, -0.2), "LNA intercept"),
-                            ((3.75, 0.2, -0.001), "noise figure"), ((math.nan, 0.2), "voltage gain")):
+                            ((3.75, 0.2, -0.001), "noise figure"), ((math.nan, 0.2), "voltage gain"),
+                            ((3.75, 0.2, 19.0, 0.0), "term ratio")):
         with pytest.raises(ValueError, match=f"^{name}"):
             cascade.behavioural_mixer(*arguments)
 

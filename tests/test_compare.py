@@ -20,7 +20,9 @@ PREDICTED = {
     "gain": {"tt": 8.0, "ss_hot": 7.6, "ff_cold": 8.4},
     "nf": {"tt": 1.0, "ss_hot": 1.5, "ff_cold": 0.7},
     "idd": {"tt": 5.1, "ss_hot": 5.0, "ff_cold": 5.2},
+    "startup": {"tt": 80.0, "ss_hot": 95.0, "ff_cold": 68.0},
 }
+KEYS = {"s11": "s11_worst_db", "gain": "gain_least_db", "nf": "nf_worst_db", "startup": "startup_ns"}
 
 
 def say(text):
@@ -36,17 +38,24 @@ def decibels(figure, linear):
     return linear
 
 
+def section(linear):
+    return {key: {corner: decibels(figure, linear[figure][corner]) for corner in CORNERS}
+            for figure, key in KEYS.items()}
+
+
 @functools.cache
 def committed():
     return record.load(record.RECORD)
 
 
-def write_record(folder, linear=PREDICTED, change=None):
-    """The committed record with its predicted figures and currents replaced by linear."""
+def write_record(folder, linear=PREDICTED, change=None, estimated=None):
+    """The committed record with its predictions and currents replaced.
+
+    predicted_without_estimates holds linear, and predicted holds estimated, or linear where it is not given.
+    """
     data = copy.deepcopy(committed())
-    predicted = data["network"]["predicted"]
-    for figure, key in (("s11", "s11_worst_db"), ("gain", "gain_least_db"), ("nf", "nf_worst_db")):
-        predicted[key] = {corner: decibels(figure, linear[figure][corner]) for corner in CORNERS}
+    data["network"]["predicted"].update(section(linear if estimated is None else estimated))
+    data["network"]["predicted_without_estimates"] = section(linear)
     data["bias"]["replica"]["source_ua"] = SOURCE_UA
     data["bias"]["half"]["id_ma"] = {corner: (linear["idd"][corner] - SOURCE_UA / 1000) / 2 for corner in CORNERS}
     if change is not None:
@@ -60,7 +69,7 @@ def rows(linear=PREDICTED, netlist="schematic"):
     """Lines of a values table holding linear at every corner, with the stretch rows that compare ignores."""
     lines = []
     for figure, values in linear.items():
-        unit = "mA" if figure == "idd" else "dB"
+        unit = {"idd": "mA", "startup": "ns"}.get(figure, "dB")
         for corner in CORNERS:
             where = f"{corner} vdd=1.2" if figure == "idd" else corner
             lines.append(f"{figure},{where},{decibels(figure, values[corner])!r},{unit},{netlist}")
@@ -69,8 +78,11 @@ def rows(linear=PREDICTED, netlist="schematic"):
     return lines
 
 
-def report_data(netlist="schematic"):
-    items = [{"name": f"{figure}/{netlist}", "status": "pass", "text": "met"} for figure in compare.FIGURES]
+def report_data(*netlists):
+    """A report of a run whose spec items of every netlist pass, an item on the layout named by its row alone."""
+    names = [figure if netlist == "layout" else f"{figure}/{netlist}"
+             for netlist in netlists or ("schematic",) for figure in compare.FIGURES]
+    items = [{"name": name, "status": "pass", "text": "met"} for name in names]
     return {"verdict": "PARTIAL", "not_run": ["lock", "drc"], "checks": {"spec": {"status": "open", "items": items}}}
 
 
@@ -115,8 +127,9 @@ def test_a_run_that_matches_the_record_holds(tmp_path, capsys):
     assert run(tmp_path, rows()) == 0
     output = capsys.readouterr().out
     say(output)
-    assert "accepted: 12 of 12 figures hold" in output
-    assert output.count(" holds") == 12
+    assert "accepted: 15 of 15 figures hold" in output
+    assert output.count(" holds") == 15
+    assert "network.predicted_without_estimates for the schematic netlist" in output
 
 
 def test_rows_in_reverse_order_give_the_same_result(tmp_path):
@@ -145,17 +158,64 @@ def test_predicted_current_is_two_halves_and_the_source(tmp_path):
 
 def test_only_the_chosen_netlist_is_compared(tmp_path):
     spoiled = with_value(PREDICTED, "gain", "tt", PREDICTED["gain"]["tt"] * 3)
-    lines = rows() + rows(spoiled, "extracted")
+    lines = rows() + rows(spoiled, "layout")
     assert run(tmp_path, lines) == 0
-    assert run(tmp_path, lines, report=report_data("extracted"), extra=("--netlist", "extracted")) == 1
+    assert run(tmp_path, lines, report=report_data("layout"), extra=("--netlist", "layout")) == 1
+
+
+# Prediction of each netlist
+
+# S11 of the circuit without the estimates 2.5 times that with them at ff_cold, the other figures alike
+BARE = with_value(PREDICTED, "s11", "ff_cold", PREDICTED["s11"]["ff_cold"] * 2.5)
+
+
+@pytest.mark.parametrize("table, netlist, code", [
+    ("bare", "schematic", 0), ("bare", "layout", 1), ("estimated", "schematic", 1), ("estimated", "layout", 0),
+], ids=["bare table, schematic", "bare table, layout", "estimated table, schematic", "estimated table, layout"])
+def test_each_netlist_is_held_to_its_own_prediction(tmp_path, capsys, table, netlist, code):
+    linear = BARE if table == "bare" else PREDICTED
+    record_path = write_record(tmp_path, BARE, estimated=PREDICTED)
+    lines = rows(linear, "schematic") + rows(linear, "layout")
+    found = run(tmp_path, lines, record_path, report_data("schematic", "layout"), ("--netlist", netlist))
+    output = capsys.readouterr()
+    say(output.out + output.err)
+    section = "predicted_without_estimates" if netlist == "schematic" else "predicted"
+    assert f"network.{section} for the {netlist} netlist" in output.out
+    assert found == code
+    if code:
+        assert "refused: 1 of 15 figures fail: s11 at ff_cold (factor of 2" in output.err
+
+
+@pytest.mark.parametrize("netlist", ["extracted", "configured", "rc", ""])
+def test_an_unknown_netlist_is_refused(tmp_path, capsys, netlist):
+    lines = rows() + rows(PREDICTED, netlist)
+    assert run(tmp_path, lines, report=report_data("schematic", netlist), extra=("--netlist", netlist)) == 2
+    error = capsys.readouterr().err
+    say(error.strip())
+    assert f"netlist {netlist!r} is not one that compare knows (schematic, layout)" in error
+    with pytest.raises(ValueError, match="is not one that compare knows"):
+        compare.check(write_record(tmp_path), write_run(tmp_path, lines), netlist)
+
+
+def test_a_layout_run_needs_items_named_by_the_row(tmp_path, capsys):
+    lines = rows(PREDICTED, "layout")
+    items = [{"name": f"{figure}/layout", "status": "pass", "text": "met"} for figure in compare.FIGURES]
+    report = {**report_data(), "checks": {"spec": {"status": "open", "items": items}}}
+    assert run(tmp_path, lines, report=report, extra=("--netlist", "layout")) == 2
+    error = capsys.readouterr().err
+    say(error.strip())
+    assert "has no spec item s11, so the s11 bench did not run on the layout netlist" in error
+    assert run(tmp_path, lines, report=report_data("layout"), extra=("--netlist", "layout")) == 0
 
 
 # Factor of 2
 
 FACTOR_CASES = [("s11", "tt"), ("s11", "ff_cold"), ("gain", "tt"), ("gain", "ss_hot"),
-                ("nf", "ss_hot"), ("nf", "ff_cold"), ("idd", "tt"), ("idd", "ff_cold")]
+                ("nf", "ss_hot"), ("nf", "ff_cold"), ("idd", "tt"), ("idd", "ff_cold"),
+                ("startup", "ss_hot"), ("startup", "ff_cold")]
 PAST = {("s11", "tt"): 2.01, ("s11", "ff_cold"): 0.497, ("gain", "tt"): 2.01, ("gain", "ss_hot"): 0.497,
-        ("nf", "ss_hot"): 2.01, ("nf", "ff_cold"): 0.497, ("idd", "tt"): 2.01, ("idd", "ff_cold"): 0.497}
+        ("nf", "ss_hot"): 2.01, ("nf", "ff_cold"): 0.497, ("idd", "tt"): 2.01, ("idd", "ff_cold"): 0.497,
+        ("startup", "ss_hot"): 2.01, ("startup", "ff_cold"): 0.497}
 INSIDE = {2.01: 1.99, 0.497: 0.503}
 
 
@@ -204,6 +264,18 @@ def test_a_noise_figure_of_flipped_sign_at_tt_is_a_sign_error(tmp_path):
     found = failed(results(tmp_path, flipped))
     say(f"simulated NF at tt of flipped sign: {found}")
     assert list(found) == [("nf", "tt")]
+
+
+def test_startup_of_two_corners_exchanged_is_a_sign_error(tmp_path):
+    linear = copy.deepcopy(PREDICTED)
+    startup = PREDICTED["startup"]
+    linear["startup"]["ss_hot"], linear["startup"]["ff_cold"] = startup["ff_cold"], startup["ss_hot"]
+    found = failed(results(tmp_path, linear))
+    say(f"ss_hot and ff_cold start-up exchanged: {found}")
+    assert set(found) == {("startup", "ss_hot"), ("startup", "ff_cold")}
+    for reasons in found.values():
+        assert len(reasons) == 1 and reasons[0].startswith("sign error: t_ready in ns shifts")
+    assert run(tmp_path, rows(linear)) == 1
 
 
 def test_a_current_of_flipped_sign_is_a_sign_error(tmp_path):
@@ -257,16 +329,21 @@ def without_rows(lines, *prefixes):
     (without_rows(rows(), "gain,ff_cold,"), "has no gain at ff_cold on the schematic netlist"),
     (without_rows(rows(), "idd,tt "), "has no idd at tt on the schematic netlist"),
     (rows()[:3] + ["s11,sf,-12.0,dB,schematic"] + rows()[3:], "corner 'sf' is not in the corner list"),
-    (rows() + ["s11,tt,-12.0,dB"], "line 20 has 4 fields, not 5"),
+    (rows() + ["s11,tt,-12.0,dB"], "line 23 has 4 fields, not 5"),
     (rows()[:4] + ["gain,ss_hot,17.8.1,dB,schematic"] + rows()[5:], "line 6: value '17.8.1' is not a number"),
     (rows()[:7] + ["nf,ss_hot,nan,dB,schematic"] + rows()[8:], "value 'nan' is not a finite number"),
     (rows()[:-1] + ["ipd,ff_cold,,uA,schematic"], "value '' is not a number"),
-    (rows() + [""], "line 20 has 0 fields"),
-    (rows() + ["s11,tt,-12.0,dB,schematic"], "line 20 repeats s11 at tt on the schematic netlist"),
+    (rows() + [""], "line 23 has 0 fields"),
+    (rows() + ["s11,tt,-12.0,dB,schematic"], "line 23 repeats s11 at tt on the schematic netlist"),
     (rows()[:9] + ["idd,tt vdd=1.2,5.1,uA,schematic"] + rows()[10:], "idd is in 'uA', not mA"),
     ([",,-12.0,dB,schematic"], "line 2 names no corner"),
+    (without_rows(rows(), "startup,ss_hot,"), "has no startup at ss_hot on the schematic netlist"),
+    (rows()[:12] + ["startup,tt,8O.0,ns,schematic"] + rows()[13:], "line 14: value '8O.0' is not a number"),
+    (rows()[:12] + ["startup,tt,0.08,us,schematic"] + rows()[13:], "line 14: startup is in 'us', not ns"),
+    (rows()[:14] + ["startup,ff_cold,68.0,,schematic"] + rows()[15:], "line 16: startup is in '', not ns"),
 ], ids=["figure", "corner", "current", "unknown corner", "short line", "not a number", "nan", "empty value",
-        "blank line", "repeated row", "unit", "no corner"])
+        "blank line", "repeated row", "unit", "no corner", "startup corner", "startup not a number", "startup in us",
+        "startup without unit"])
 def test_a_table_with_a_missing_or_garbled_row_is_refused(tmp_path, capsys, lines, message):
     assert run(tmp_path, lines) == 2
     error = capsys.readouterr().err
@@ -311,22 +388,47 @@ def put(value, *keys):
     return change
 
 
-@pytest.mark.parametrize("change, message", [
-    (drop("network", "predicted", "nf_worst_db"), "has no network.predicted.nf_worst_db"),
-    (drop("network", "predicted", "s11_worst_db", "ff_cold"), "has no network.predicted.s11_worst_db.ff_cold"),
-    (put("high", "network", "predicted", "gain_least_db", "tt"), "network.predicted.gain_least_db.tt must be a number"),
-    (put({"tt": 3.0, "ss_hot": 4.0, "ff_cold": 2.0, "sf": 3.5}, "network", "predicted", "nf_worst_db"),
-     "network.predicted.nf_worst_db names corners that the corner list lacks: sf"),
-    (drop("bias", "half", "id_ma"), "has no bias.half.id_ma"),
-    (drop("bias", "replica", "source_ua"), "has no bias.replica.source_ua"),
-    (put(-100.0, "bias", "replica", "source_ua"), "bias.replica.source_ua must be a positive current"),
-], ids=["figure", "corner", "not a number", "unknown corner", "half current", "source", "negative source"])
-def test_a_record_without_a_prediction_is_refused(tmp_path, capsys, change, message):
+def refusals(section):
+    return [
+        (put([80.0, 95.0, 68.0], "network", section), f"network.{section} must map figures to corners"),
+        (drop("network", section, "nf_worst_db"), f"has no network.{section}.nf_worst_db"),
+        (drop("network", section, "startup_ns"), f"has no network.{section}.startup_ns"),
+        (drop("network", section, "s11_worst_db", "ff_cold"), f"has no network.{section}.s11_worst_db.ff_cold"),
+        (drop("network", section, "startup_ns", "tt"), f"has no network.{section}.startup_ns.tt"),
+        (put("high", "network", section, "gain_least_db", "tt"),
+         f"network.{section}.gain_least_db.tt must be a number"),
+        (put("80 ns", "network", section, "startup_ns", "ss_hot"),
+         f"network.{section}.startup_ns.ss_hot must be a number"),
+        (put({"tt": 3.0, "ss_hot": 4.0, "ff_cold": 2.0, "sf": 3.5}, "network", section, "nf_worst_db"),
+         f"network.{section}.nf_worst_db names corners that the corner list lacks: sf"),
+        (drop("bias", "half", "id_ma"), "has no bias.half.id_ma"),
+        (drop("bias", "replica", "source_ua"), "has no bias.replica.source_ua"),
+        (put(-100.0, "bias", "replica", "source_ua"), "bias.replica.source_ua must be a positive current"),
+    ]
+
+
+REFUSAL_IDS = ["section", "figure", "startup", "corner", "startup corner", "not a number", "startup not a number",
+               "unknown corner", "half current", "source", "negative source"]
+
+
+@pytest.mark.parametrize("netlist, section", [("schematic", "predicted_without_estimates"), ("layout", "predicted")])
+@pytest.mark.parametrize("case", range(len(REFUSAL_IDS)), ids=REFUSAL_IDS)
+def test_a_record_without_a_prediction_is_refused(tmp_path, capsys, netlist, section, case):
+    change, message = refusals(section)[case]
     record_path = write_record(tmp_path, change=change)
-    assert run(tmp_path, rows(), record_path) == 2
+    assert run(tmp_path, rows(PREDICTED, netlist), record_path, report_data(netlist), ("--netlist", netlist)) == 2
     error = capsys.readouterr().err
     say(error.strip())
     assert message in error
+
+
+def test_a_record_without_the_bare_prediction_is_refused(tmp_path, capsys):
+    record_path = write_record(tmp_path, change=drop("network", "predicted_without_estimates"))
+    assert run(tmp_path, rows(), record_path) == 2
+    error = capsys.readouterr().err
+    say(error.strip())
+    assert "has no network.predicted_without_estimates; write the record again with make size" in error
+    assert run(tmp_path, rows(PREDICTED, "layout"), record_path, report_data("layout"), ("--netlist", "layout")) == 0
 
 
 def test_a_missing_or_garbled_record_is_refused(tmp_path, capsys):

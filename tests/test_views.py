@@ -237,7 +237,8 @@ def test_bench_reads_the_corner_parameters(name):
     print(f"{name}: looking for .param of {', '.join(CORNER_NAMES)} and the literals {values | resistances}", flush=True)
     for line in deck.splitlines():
         assert not re.match(r"\s*\.param\b.*\b(" + "|".join(CORNER_NAMES) + r")\s*=", line, re.I), line
-        if line.lstrip().startswith("*"):
+        # Skip comments, and solver options, whose reltol of 1e-5 equals iref as a number
+        if line.lstrip().startswith("*") or line.lstrip().lower().startswith(".options"):
             continue
         for word in re.split(r"[\s=(){}\[\],/*]+", line):
             try:
@@ -268,7 +269,7 @@ def test_noise_bench_takes_squared_noise_and_noiseless_sources():
     assert all("noisy=0" in line.split() for line in resistors)
 
 
-def test_sp_bench_drives_each_port_once():
+def test_sp_bench_drives_each_port_once_in_each_sweep():
     lines = views.render_bench("sp").splitlines()
     ports = [line.split()[0].lower() for line in lines if re.match(r"VP\d+ port\d+ 0 dc 0 ac 0$", line)]
     magnitude = dict.fromkeys(ports, 0.0)
@@ -278,10 +279,10 @@ def test_sp_bench_drives_each_port_once():
         if change:
             magnitude[change[1]] = float(change[2])
         elif line.startswith("ac "):
-            driven.append([port for port, value in magnitude.items() if value])
+            driven.append((line.split()[1], [port for port, value in magnitude.items() if value]))
     print(f"ports {ports}, driven in each analysis {driven}", flush=True)
     assert len(ports) == 4
-    assert driven == [[port] for port in ports]
+    assert driven == [("lin", [port]) for port in ports] + [("dec", [port]) for port in ports]
 
 
 EN_LOW_DECK = """\

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from . import measure, ngspice
+from . import measure, ngspice, stability, twotone
 from .errors import InputError
 
-BENCHES = ("op", "sp", "ac", "noise")
+BENCHES = ("op", "sp", "ac", "noise", "iip3", "startup")
 SENSED = ["rfinp", "rfinn", "outp", "outn", "en", "d0", "d1", "d2", "d3", "d4"]
 OP_HEADER = ["point", "vb_ref", "vb"] + [f"i_{port}" for port in SENSED]
 SUPPLY_HEADER = ["point", "idd", "ipd"]
@@ -30,9 +30,6 @@ PORT_DC_LIMIT_A = 1e-6
 
 # Half the ac bench's 1 V differential source EMF
 HALF_EMF_V = 0.5
-
-# Worsts closer than this are a tie, since the files' 13 digits leave the last bits of a figure to rounding
-TIE_DB = 1e-9
 
 
 def parameter(environ, name):
@@ -111,32 +108,22 @@ def decibels(path, name, frequency, magnitude):
     return 20 * np.log10(magnitude)
 
 
-def greatest(frequency, values):
-    """The greatest value and its frequency; of values within TIE_DB of it, the lowest frequency."""
-    value = float(np.max(values))
-    return value, float(frequency[int(np.argmax(values >= value - TIE_DB))])
-
-
-def least(frequency, values):
-    value = float(np.min(values))
-    return value, float(frequency[int(np.argmax(values <= value + TIE_DB))])
-
-
-def scattering(folder, z0_ohm):
+def scattering(folder, z0_ohm, prefix="sp"):
     """The single-ended 4-port S matrix of the sp bench's files from power waves, ports in the files' order.
 
-    File k holds every port's voltage and the current into the block with port k
-    driven, so each file gives one column of the incident and reflected waves.
+    File k (sp<k>.txt, or wide<k>.txt for the wide sweep) holds every port's
+    voltage and the current into the block with port k driven, so each file
+    gives one column of the incident and reflected waves.
     """
     frequency, voltage, current = None, [], []
     for driven in range(1, SP_PORTS + 1):
-        path = folder / f"sp{driven}.txt"
+        path = folder / f"{prefix}{driven}.txt"
         data = ngspice.read_columns(path, SP_HEADER)
         if frequency is None:
             frequency = data[:, 0]
             measure.check_sweep(path, frequency)
         elif data.shape[0] != frequency.size or not np.array_equal(data[:, 0], frequency):
-            raise InputError(path, "holds other frequencies than sp1.txt")
+            raise InputError(path, f"holds other frequencies than {prefix}1.txt")
         columns = data[:, 1:].reshape(-1, SP_PORTS, 4)
         voltage.append(columns[:, :, 0] + 1j * columns[:, :, 1])
         current.append(columns[:, :, 2] + 1j * columns[:, :, 3])
@@ -151,12 +138,12 @@ def scattering(folder, z0_ohm):
     try:
         transposed = np.linalg.solve(np.swapaxes(incident, 1, 2), np.swapaxes(reflected, 1, 2))
     except np.linalg.LinAlgError:
-        raise InputError(folder / "sp1.txt", "the incident waves of the four files are singular, so they give "
-                                             "no S matrix") from None
+        raise InputError(folder / f"{prefix}1.txt", "the incident waves of the four files are singular, so they "
+                                                    "give no S matrix") from None
     return frequency, np.swapaxes(transposed, 1, 2)
 
 
-def mixed_mode(folder, rs_diff_ohm):
+def mixed_mode(folder, rs_diff_ohm, prefix="sp"):
     """The mixed-mode S matrix, ports in scikit-rf's order: D1, D2, C1, C2.
 
     scikit-rf's se2gmm pairs single-ended ports 2l and 2l+1 into mixed-mode port l,
@@ -164,7 +151,7 @@ def mixed_mode(folder, rs_diff_ohm):
     RFINN, OUTP, OUTN gives D1 = RFINP - RFINN and D2 = OUTP - OUTN as it stands.
     """
     z0_ohm = rs_diff_ohm / 2
-    frequency, single = scattering(folder, z0_ohm)
+    frequency, single = scattering(folder, z0_ohm, prefix)
     network = skrf.Network(f=frequency, s=single, z0=z0_ohm, f_unit="Hz", s_def="power")
     network.se2gmm(p=2)
     return frequency, network.s
@@ -180,9 +167,44 @@ def sp_figures(folder, environ):
     sdd11 = decibels(path, "Sdd11", frequency, np.abs(mixed[inside, 0, 0]))
     sdd12 = decibels(path, "Sdd12", frequency, np.abs(mixed[inside, 0, 1]))
     sdd21 = decibels(path, "Sdd21", frequency, np.abs(mixed[inside, 1, 0]))
-    s11_db, s11_hz = greatest(frequency, sdd11)
-    return {"s11_max_db": s11_db, "s11_max_hz": s11_hz, "s12_max_db": greatest(frequency, sdd12)[0],
-            "s21_min_db": least(frequency, sdd21)[0]}
+    s11_db, s11_hz = measure.greatest(frequency, sdd11)
+    result = {"s11_max_db": s11_db, "s11_max_hz": s11_hz, "s12_max_db": measure.greatest(frequency, sdd12)[0],
+              "s21_min_db": measure.least(frequency, sdd21)[0]}
+    result.update(stability_figures(folder, rs_diff))
+    return result
+
+
+def check_wide(path, frequency):
+    """Refuse a wide sweep that does not run from START_HZ to STOP_HZ at POINTS_PER_DECADE."""
+    start, stop = stability.START_HZ, stability.STOP_HZ
+    if abs(frequency[0] / start - 1) > EDGE_TOLERANCE:
+        raise InputError(path, f"starts at {frequency[0]:.9g} Hz, not at the wide sweep's {start:.9g} Hz")
+    if abs(frequency[-1] / stop - 1) > EDGE_TOLERANCE:
+        raise InputError(path, f"ends at {frequency[-1]:.9g} Hz, not at the wide sweep's {stop:.9g} Hz")
+
+    # Allow the step that ngspice takes, because it lays dec N over floor(N decades) equal steps
+    steps = math.floor(stability.POINTS_PER_DECADE * math.log10(stop / start))
+    widest = (stop / start) ** (1 / steps) * (1 + EDGE_TOLERANCE)
+    ratio = frequency[1:] / frequency[:-1]
+    if np.any(ratio > widest):
+        row = int(np.argmax(ratio > widest)) + 1
+        raise InputError(path, f"steps from {frequency[row - 1]:.9g} Hz to {frequency[row]:.9g} Hz, fewer than "
+                               f"{stability.POINTS_PER_DECADE} points per decade")
+
+
+def stability_figures(folder, rs_diff):
+    """The least mu of the differential and of the common-mode two-port over the wide sweep."""
+    path = folder / "wide1.txt"
+    frequency, mixed = mixed_mode(folder, rs_diff, "wide")
+    check_wide(path, frequency)
+    result = {}
+    for mode, ports in (("dd", slice(0, 2)), ("cc", slice(2, 4))):
+        try:
+            value, hz = stability.least_mu(frequency, mixed[:, ports, ports])
+        except ValueError as error:
+            raise InputError(path, f"S{mode}: {error}") from None
+        result[f"mu_{mode}_min"], result[f"mu_{mode}_min_hz"] = value, hz
+    return result
 
 
 def ac_figures(folder, environ):
@@ -199,9 +221,9 @@ def ac_figures(folder, environ):
     gain = decibels(path, "v(outp) - v(outn)", frequency, np.abs(outp - outn) / HALF_EMF_V)
     imbalance = np.abs(decibels(path, "v(outp)", frequency, np.abs(outp))
                        - decibels(path, "v(outn)", frequency, np.abs(outn)))
-    gain_min_db, gain_min_hz = least(frequency, gain)
-    return {"gain_min_db": gain_min_db, "gain_min_hz": gain_min_hz, "gain_max_db": greatest(frequency, gain)[0],
-            "imbalance_db": greatest(frequency, imbalance)[0]}
+    gain_min_db, gain_min_hz = measure.least(frequency, gain)
+    return {"gain_min_db": gain_min_db, "gain_min_hz": gain_min_hz, "gain_max_db": measure.greatest(frequency, gain)[0],
+            "imbalance_db": measure.greatest(frequency, imbalance)[0]}
 
 
 def noise_figures(folder, environ):
@@ -215,6 +237,22 @@ def noise_figures(folder, environ):
     return {"nf_max_db": nf_db, "nf_max_hz": nf_hz}
 
 
+def iip3_figures(folder, environ):
+    return twotone.figures(folder, parameter(environ, "f_tone"), parameter(environ, "rs_diff"))
+
+
+def startup_figures(folder, environ):
+    """The start-up time from EN crossing VDD/2, against the amplitude of the run that starts with EN high."""
+    tone_hz = parameter(environ, "f_tone")
+    try:
+        settled_v = measure.settled_amplitude(folder / "settled.txt", tone_hz)
+        result = measure.ready_time(folder / "startup.txt", settled_v, tone_hz, measure.EN_CROSSING_S)
+    except ValueError as error:
+        raise InputError(folder / "startup.txt", str(error)) from None
+    return {"t_ready_ns": result.t_ready_s * 1e9, "settled_amplitude_mv": settled_v * 1e3,
+            "final_level_db": 20 * math.log10(result.final_v / settled_v)}
+
+
 def figures(name, environ):
     """Every figure of one bench's run folder, in the order printed."""
     folder = run_folder(environ)
@@ -225,8 +263,12 @@ def figures(name, environ):
         result.update(sp_figures(folder, environ))
     elif name == "ac":
         result.update(ac_figures(folder, environ))
-    else:
+    elif name == "noise":
         result.update(noise_figures(folder, environ))
+    elif name == "iip3":
+        result.update(iip3_figures(folder, environ))
+    else:
+        result.update(startup_figures(folder, environ))
     return result
 
 

@@ -203,13 +203,14 @@ def half(data, corner_name, path=RECORD, folder=gmid.BUILD, values=None):
     return Half(corner, match.at_corner(tt, corner), cbyp, m1, m2, mb)
 
 
-def prediction(data, corner_name, path=RECORD, folder=gmid.BUILD, without=()):
+def prediction(data, corner_name, path=RECORD, folder=gmid.BUILD, without=(), values=None):
     """The equation core's S11 and gain figures and its greatest NF of the recorded half at a corner.
 
-    without names parts to take out, each passed to the model that knows it.
+    without names parts to take out, each passed to the model that knows it. values
+    replaces the record's flat network mapping, as in half.
     """
     without = frozenset(without)
-    item = half(data, corner_name, path, folder)
+    item = half(data, corner_name, path, folder, values)
     figures = match.Match(item.elements, item.m1, item.m2, without=without & match.PARTS).figures()
     noise = HalfCircuit(item.elements, item.m1, item.m2, without=without & HALF_PARTS).predicted_nf_db()
     return figures, noise

@@ -19,6 +19,19 @@ FACTOR = 2.0
 DEAD_BAND = 0.10
 
 
+class Netlist(NamedTuple):
+    section: str
+    item: str
+
+
+# Prediction and report item of each netlist of the values table. For a run on the extracted netlist,
+# sign-off writes layout in the netlist column and names the report item by the row alone.
+NETLISTS = {
+    "schematic": Netlist("predicted_without_estimates", "{figure}/schematic"),
+    "layout": Netlist("predicted", "{figure}"),
+}
+
+
 class Figure(NamedTuple):
     unit: str
     quantity: str
@@ -32,6 +45,7 @@ FIGURES = {
     "gain": Figure("dB", "voltage gain", lambda value: 10 ** (value / 20), "gain_least_db"),
     "nf": Figure("dB", "F - 1", lambda value: 10 ** (value / 10) - 1, "nf_worst_db"),
     "idd": Figure("mA", "current in mA", lambda value: value, None),
+    "startup": Figure("ns", "t_ready in ns", lambda value: value, "startup_ns"),
 }
 
 
@@ -68,6 +82,13 @@ def report_path(values):
     return Path(values).parent.parent / "report.json"
 
 
+def netlist_of(name):
+    """The Netlist of a name in the values table's netlist column, refusing any name but those of NETLISTS."""
+    if name not in NETLISTS:
+        raise ValueError(f"netlist {name!r} is not one that compare knows ({', '.join(NETLISTS)})")
+    return NETLISTS[name]
+
+
 # Sign-off run
 
 def read_report(path, netlist=NETLIST):
@@ -100,7 +121,7 @@ def read_report(path, netlist=NETLIST):
     # Require an item of every figure on the netlist
     found = {}
     for figure in FIGURES:
-        name = f"{figure}/{netlist}"
+        name = netlist_of(netlist).item.format(figure=figure)
         if not isinstance(statuses.get(name), str):
             raise InputError(path, f"has no spec item {name}, so the {figure} bench did not run on the {netlist} netlist")
         found[name] = statuses[name]
@@ -160,22 +181,28 @@ def read_values(path, corners, netlist=NETLIST):
 
 # Record
 
-def stored(data, key, corners, path):
-    """One predicted figure of the record at every corner of the list."""
-    name = f"network.predicted.{key}"
-    values = entry(data, ("network", "predicted", key), path)
+def stored(data, section, key, corners, path):
+    """One predicted figure of a section of the record at every corner of the list."""
+    name = f"network.{section}.{key}"
+    values = entry(data, ("network", section, key), path)
     if not isinstance(values, dict):
         raise InputError(path, f"{name} must map corners to figures, not {values!r}")
     unknown = sorted(set(map(str, values)) - set(corners))
     if unknown:
         raise InputError(path, f"{name} names corners that the corner list lacks: {', '.join(unknown)}")
-    return {corner: signed(path, f"{name}.{corner}", entry(data, ("network", "predicted", key, corner), path))
+    return {corner: signed(path, f"{name}.{corner}", entry(data, ("network", section, key, corner), path))
             for corner in corners}
 
 
-def predictions(data, corners, path):
-    """The record's predicted figures as {figure: {corner: value}}, the supply current in mA."""
-    predicted = {figure: stored(data, kind.key, corners, path) for figure, kind in FIGURES.items() if kind.key}
+def predictions(data, corners, path, section):
+    """The predicted figures of a section of the record as {figure: {corner: value}}, the supply current in mA."""
+    network = data.get("network")
+    if not isinstance(network, dict) or section not in network:
+        raise InputError(path, f"has no network.{section}; write the record again with make size")
+    if not isinstance(network[section], dict):
+        raise InputError(path, f"network.{section} must map figures to corners, not {network[section]!r}")
+    predicted = {figure: stored(data, section, kind.key, corners, path)
+                 for figure, kind in FIGURES.items() if kind.key}
 
     # Add both halves and the replica loop's source
     halves = record.half_currents(data, path, corners)
@@ -241,10 +268,12 @@ def compare(simulated, predicted, corners):
 def check(path=record.RECORD, values=VALUES, netlist=NETLIST, report=None):
     """Read a run's report and values table and a record, and compare every figure at every corner.
 
-    An unreadable or incomplete input raises InputError.
+    The netlist picks the record's prediction by NETLISTS, and one not listed there
+    raises ValueError. An unreadable or incomplete input raises InputError.
     """
     path, values = Path(path), Path(values)
     report = report_path(values) if report is None else Path(report)
+    section = netlist_of(netlist).section
     corners = list(spec.load_corners())
     say(f"corners: {', '.join(corners)}")
 
@@ -253,8 +282,8 @@ def check(path=record.RECORD, values=VALUES, netlist=NETLIST, report=None):
     simulated = read_values(values, corners, netlist)
     say(f"read {values}: {len(FIGURES)} figures at {len(corners)} corners on the {netlist} netlist")
     data = record.load(path)
-    predicted = predictions(data, corners, path)
-    say(f"read {path}: predicted {', '.join(FIGURES)} at {len(corners)} corners")
+    predicted = predictions(data, corners, path, section)
+    say(f"read {path}: network.{section} for the {netlist} netlist, {', '.join(FIGURES)} at {len(corners)} corners")
     return compare(simulated, predicted, corners)
 
 
@@ -264,13 +293,13 @@ def percent(value):
 
 def report(results):
     """Print every figure at every corner and return the Comparisons that fail."""
-    say(f"  {'figure':<7}{'where':<16}{'simulated':>10}{'predicted':>11}{'unit':>6}  {'quantity':<14}"
+    say(f"  {'figure':<9}{'where':<16}{'simulated':>10}{'predicted':>11}{'unit':>6}  {'quantity':<14}"
         f"{'sim/pred':>9}{'shift sim':>11}{'shift pred':>12}  verdict")
     for result in results:
         kind = FIGURES[result.figure]
         ratio = "-" if result.ratio is None else f"{result.ratio:.3f}"
         verdict = "holds" if result.holds else "fails: " + "; ".join(result.reasons)
-        say(f"  {result.figure:<7}{result.where:<16}{result.simulated:>10.2f}{result.predicted:>11.2f}"
+        say(f"  {result.figure:<9}{result.where:<16}{result.simulated:>10.2f}{result.predicted:>11.2f}"
             f"{kind.unit:>6}  {kind.quantity:<14}{ratio:>9}{percent(result.simulated_shift):>11}"
             f"{percent(result.predicted_shift):>12}  {verdict}")
     return [result for result in results if not result.holds]

@@ -26,6 +26,29 @@ SETTLED_MIN_CYCLES = 4
 SETTLED_SPREAD_DB = 0.1
 CYCLE_TOLERANCE = 1e-6
 
+# Worsts closer than this are a tie, since the files' 13 digits leave the last bits of a figure to rounding
+TIE_DB = 1e-9
+
+# Start-up bench: EN's ramp, the runs' ends and step, and the tone's available power
+EN_START_S = 5e-9
+EN_RISE_S = 100e-12
+EN_CROSSING_S = EN_START_S + EN_RISE_S / 2
+STARTUP_STOP_S = EN_CROSSING_S + 245e-9
+SETTLED_STOP_S = 30e-9
+STARTUP_STEP_S = 10e-12
+STARTUP_LEVEL_DBM = -45.0
+
+
+def greatest(frequency, values):
+    """The greatest value and its frequency; of values within TIE_DB of it, the lowest frequency."""
+    value = float(np.max(values))
+    return value, float(frequency[int(np.argmax(values >= value - TIE_DB))])
+
+
+def least(frequency, values):
+    value = float(np.min(values))
+    return value, float(frequency[int(np.argmax(values <= value + TIE_DB))])
+
 
 def read_noise(path, points=None):
     """Parse the input-referred noise density that wrdata writes after a noise analysis.

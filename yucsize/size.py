@@ -16,6 +16,7 @@ Q_FREQUENCIES_HZ = (3.1e9, 4.0e9, 5.0e9)
 BUILD = spec.ROOT / "build" / "size"
 OUT = spec.ROOT / "build" / "views" / "sizing.yaml"
 SHARES_KEPT = 8
+ESTIMATES = ("cpad_f", "cgnet_f", "cout_f")
 
 REASONS = {
     "M1": (
@@ -48,7 +49,12 @@ REASONS = {
         "Each device carries its junction capacitances at its own bias. The MIM capacitors are taken at Q 50 at "
         "4 GHz. The wiring estimates come from design/uwb_lna/estimates.yaml, which names the run of each figure. "
         "Rg gives each gate a 7.5 ns time constant, and Cbyp is the largest value tried whose start-up at ss_hot "
-        "leaves 25 ns of the 100 ns target to the DAC gate line and the PMOS mirror."
+        "leaves 25 ns of the 100 ns target to the DAC gate line and the PMOS mirror. network.predicted gives the "
+        "closed forms' figures and the start-up of the half as built, with the wiring estimates. "
+        "network.predicted_without_estimates gives the same figures, by the same code and with the same Cbyp, for "
+        "the circuit without cpad_f, cgnet_f and cout_f, which is what the schematic holds until the block is "
+        "drawn. The estimates reach the start-up through the gate net's capacitance, charged through Rg, and "
+        "through the tone gain against M1's gate voltage."
     ),
     "spirals": (
         "Each spiral is the inductor2 geometry of greatest Q at 4 GHz at ss_hot whose model inductance is the "
@@ -130,29 +136,41 @@ def spiral_section(spirals, corners):
     return section
 
 
-def predictions(data, folder):
-    """The record's figures at every corner from the equation core, as the half check recomputes them."""
+def predictions(data, folder, values=None):
+    """The record's figures at every corner from the equation core, as the half check recomputes them.
+
+    values replaces the record's flat network mapping, as in block.half.
+    """
     s11, least, greatest, nf = {}, {}, {}, {}
     for name in passives.CORNERS:
-        figures, noise = block.prediction(data, name, folder=folder)
+        figures, noise = block.prediction(data, name, folder=folder, values=values)
         s11[name], least[name], greatest[name] = figures.worst_s11[0], figures.least_gain[0], figures.greatest_gain[0]
         nf[name] = noise
     return s11, least, greatest, nf
 
 
-class Startup:
-    """The start-up of the recorded block at each corner, VB charged through the replica loop."""
+def without_estimates(data):
+    """The record's flat network mapping with the wiring estimates at zero."""
+    return {**block.network(data), **{key: 0.0 for key in ESTIMATES}}
 
-    def __init__(self, data, folder):
+
+class Startup:
+    """The start-up of the recorded block at each corner, VB charged through the replica loop.
+
+    values replaces the record's flat network mapping, as in block.half.
+    """
+
+    def __init__(self, data, folder, values=None):
         self.data = data
         self.folder = folder
+        self.values = values
         self.tone_hz = float(spec.load_spec()["band"]["f_tone_hz"])
         self.circuit = replica.Circuit.from_record(data)
         self.parts = {}
 
     def corner(self, name):
         if name not in self.parts:
-            item = block.half(self.data, name, folder=self.folder)
+            item = block.half(self.data, name, folder=self.folder, values=self.values)
             m1, m2 = self.data["devices"]["M1"], self.data["devices"]["M2"]
             _, drain = block.bias(self.data, name)
             tables = block.tables_of(m1["model"], name, str(self.folder))
@@ -264,6 +282,16 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
               f"{noise[name].nf_db:.2f} dB at {noise[name].frequency_hz / 1e9:.3g} GHz", flush=True)
     nf = noise["ss_hot"]
 
+    # Predict the circuit without the wiring estimates
+    print("predicting the same figures without the wiring estimates", flush=True)
+    bare = without_estimates(data)
+    bare_model = Startup(data, tables_folder, bare)
+    bare_ready = {name: bare_model.ready_s(name, values["cbyp_f"]) for name in passives.CORNERS}
+    bare_s11, bare_least, _, bare_noise = predictions(data, tables_folder, bare)
+    for name in passives.CORNERS:
+        print(f"  {name}: worst S11 {bare_s11[name]:.2f} dB, least gain {bare_least[name]:.2f} dB, NF "
+              f"{bare_noise[name].nf_db:.2f} dB, start-up {bare_ready[name] * 1e9:.1f} ns", flush=True)
+
     # Bands from the sensitivities at the recorded bias
     print("setting each element's band", flush=True)
     exact = {name: spirals[name] for name in passives.SPIRAL_KEYS}
@@ -283,6 +311,12 @@ def size(folder=BUILD, tables_folder=gmid.BUILD, estimate_path=estimates.PATH):
         "nf_shares_rest_ss_hot": rounded(sum(value for _, value in shares[SHARES_KEPT:]), 3),
         "startup_ns": {name: rounded(value * 1e9, 1) for name, value in ready.items()},
         "time_constants_ss_hot_ns": {name: rounded(value * 1e9, 2) for name, value in constants.items()},
+    }
+    network["predicted_without_estimates"] = {
+        "s11_worst_db": {name: rounded(value, 2) for name, value in bare_s11.items()},
+        "gain_least_db": {name: rounded(value, 2) for name, value in bare_least.items()},
+        "nf_worst_db": {name: rounded(value.nf_db, 2) for name, value in bare_noise.items()},
+        "startup_ns": {name: rounded(value * 1e9, 1) for name, value in bare_ready.items()},
     }
 
     # Check the supply budget at every corner

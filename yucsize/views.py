@@ -10,7 +10,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import block, inductor, kit, rppd, spec
+from . import block, inductor, kit, measure, rppd, spec, stability, twotone
 from . import mim as cmim
 from . import record as sizing
 from . import replica as bias
@@ -42,7 +42,7 @@ SYMBOLS_FOLDER = "symbols"
 PULLDOWN_OHM = 1000.0
 
 # Benches
-BENCHES = ("op", "sp", "ac", "noise")
+BENCHES = ("op", "sp", "ac", "noise", "iip3", "startup")
 FREQUENCY_POINTS = 39
 COUPLING = "1n"
 SP_PORTS = [("RFINP", False), ("RFINN", False), ("OUTP", True), ("OUTN", True)]
@@ -181,14 +181,27 @@ def render_uwb_lna(record, path=sizing.RECORD):
         instances=instances, ports=[{"name": name, "y": -600 + 40 * index} for index, name in enumerate(BLOCK_PORTS)])
 
 
+def watts(power_dbm):
+    return f"{1e-3 * 10 ** (power_dbm / 10):.12g}"
+
+
 def render_bench(name):
-    """One bench deck of uwb_lna, which reads its band, source and load from the corner's parameters."""
+    """One bench deck of uwb_lna, which reads its band, source, load and tone from the corner's parameters."""
     bits = [{"index": index, "high": bool(NOMINAL_CODE >> index & 1)} for index in range(CODE_BITS)]
     nets = {"rfinp": "rfinp", "rfinn": "rfinn", "outp": "outp", "outn": "outn", "en": "en", "iref": "iref",
             "d": [f"d{index}" for index in range(CODE_BITS)]}
+    wide = {"start": f"{stability.START_HZ:g}", "stop": f"{stability.STOP_HZ:g}",
+            "points": stability.POINTS_PER_DECADE}
+    transient = {"spacing": f"{twotone.SPACING_HZ:g}", "powers": [watts(level) for level in twotone.LEVELS_DBM],
+                 "step": f"{twotone.STEP_S:g}", "start": f"{twotone.SETTLE_S - twotone.STEP_S:g}",
+                 "stop": f"{twotone.SETTLE_S + twotone.WINDOW_S:g}"}
+    startup = {"power": watts(measure.STARTUP_LEVEL_DBM), "en_start": f"{measure.EN_START_S:g}",
+               "en_end": f"{measure.EN_START_S + measure.EN_RISE_S:g}", "settled_stop": f"{measure.SETTLED_STOP_S:g}",
+               "startup_stop": f"{measure.STARTUP_STOP_S:g}", "step": f"{measure.STARTUP_STEP_S:g}"}
     return environment().get_template(f"{name}.sp.j2").render(
         nets=nets, bits=bits, code=NOMINAL_CODE, sensed=SENSED, points=FREQUENCY_POINTS, coupling=COUPLING,
-        ports=[{"name": port, "coupled": coupled} for port, coupled in SP_PORTS])
+        ports=[{"name": port, "coupled": coupled} for port, coupled in SP_PORTS], wide=wide,
+        **(transient if name == "iip3" else startup if name == "startup" else {}))
 
 
 def write_atomic(path, text):

@@ -2,8 +2,7 @@
 
 import math
 
-from .network import finite_number
-from .noise import positive
+from .network import finite_number, positive
 
 
 def stage_lists(values, gains, name):
@@ -83,13 +82,20 @@ def intercept_amplitude(power_dbm, rs_ohm):
     return math.sqrt(8 * positive("rs", rs_ohm) * power_w)
 
 
-def behavioural_mixer(voltage_gain, lna_intercept_v, nf_db=19.0):
+# The mixer's term of Equation 2 against the LNA's, large enough that the phase between the two IM3
+# products moves the cascade intercept by at most 0.29 dB
+MIXER_TERM_RATIO = 30.0
+
+
+def behavioural_mixer(voltage_gain, lna_intercept_v, nf_db=19.0, term_ratio=MIXER_TERM_RATIO):
     """Noise factor and input intercept amplitude of the behavioural second stage.
 
     The noise figure is referred to 100 ohm, the differential source, so the LNA's voltage_gain must be the
     differential |vout / vs| from the differential EMF. The intercept amplitude at the mixer input is
-    voltage_gain times the LNA's EMF intercept amplitude.
+    voltage_gain times the LNA's EMF intercept amplitude over the root of term_ratio, so that the mixer's
+    term of Equation 2 is term_ratio times the LNA's.
     """
     voltage_gain = positive("voltage gain", voltage_gain)
     lna_intercept_v = positive("LNA intercept", lna_intercept_v)
-    return noise_factor(nf_db), voltage_gain * lna_intercept_v
+    term_ratio = positive("term ratio", term_ratio)
+    return noise_factor(nf_db), voltage_gain * lna_intercept_v / math.sqrt(term_ratio)

@@ -17,6 +17,14 @@ def finite_number(name, value):
     return float(value)
 
 
+def positive(name, value):
+    """Refuse a value that is not a finite positive number."""
+    if isinstance(value, bool) or not (isinstance(value, (int, float, np.floating, np.integer))
+                                       and math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be finite and positive, got {value!r}")
+    return float(value)
+
+
 def finite_complex(name, value):
     """Refuse a value that is not a finite complex number."""
     if isinstance(value, bool) or not isinstance(value, (int, float, complex, np.number)) or not np.isfinite(value):

@@ -6,11 +6,10 @@ from dataclasses import dataclass
 from typing import NamedTuple
 
 import numpy as np
-import sympy
 from scipy.constants import Boltzmann
 from scipy.optimize import minimize_scalar
 
-from .network import finite_complex, finite_number
+from .network import finite_complex, finite_number, positive
 
 REFERENCE_K = 290.0
 FOUR_KT = 4 * Boltzmann * REFERENCE_K
@@ -18,14 +17,6 @@ CORRELATION = 0.4
 
 GATE, SOURCE = 0, 1
 GROUND = None
-
-
-def positive(name, value):
-    """Refuse a value that is not a finite positive number."""
-    if isinstance(value, bool) or not (isinstance(value, (int, float, np.floating, np.integer))
-                                       and math.isfinite(value) and value > 0):
-        raise ValueError(f"{name} must be finite and positive, got {value!r}")
-    return float(value)
 
 
 def bounded_correlation(name, value):
@@ -217,6 +208,9 @@ def mismatch_form():
 
     The device noise is referred to an input EMF, whose density is a quadratic in X, and divided by 4kT Rs.
     """
+    # Import sympy here, because it takes seconds to load and every bench measurement imports this module
+    import sympy
+
     gm, gdo, gamma, delta, cgs, ct, ls, rs, omega = sympy.symbols(
         "g_m g_do gamma delta C_gs C_t L_s R_s omega", positive=True)
     reactance, real, imaginary = sympy.symbols("X c_r c_i", real=True)

@@ -3,10 +3,10 @@
 {{ name }} vdd 0 {{ nets.rfinp }} {{ nets.rfinn }} {{ nets.outp }} {{ nets.outn }} {{ nets.en }} {{ nets.iref }} {{ nets.d | join(' ') }} uwb_lna
 {%- endmacro %}
 
-{% macro supplies() -%}
+{% macro supplies(enable="{vdd}") -%}
 * Supply, enable and the nominal code {{ code }}
 VDD vdd 0 {vdd}
-VEN en_b 0 {vdd}
+VEN en_b 0 {{ enable }}
 {%- for bit in bits %}
 VD{{ bit.index }} d{{ bit.index }}_b 0 {{ '{vdd}' if bit.high else '0' }}
 {%- endfor %}
@@ -20,9 +20,9 @@ VI_D{{ bit.index }} d{{ bit.index }}_b d{{ bit.index }} 0
 {%- endfor %}
 {%- endmacro %}
 
-{% macro reference() -%}
+{% macro reference(enable="en_b") -%}
 * Reference copy of the block, terminated as the op bench terminates it, for VB
-XOP vdd 0 op_rfinp op_rfinn op_outp op_outn en_b op_iref {% for bit in bits %}d{{ bit.index }}_b {% endfor %}uwb_lna
+XOP vdd 0 op_rfinp op_rfinn op_outp op_outn {{ enable }} op_iref {% for bit in bits %}d{{ bit.index }}_b {% endfor %}uwb_lna
 IIREF_OP 0 op_iref {iref}
 ROP_RFINP op_rfinp 0 {rs_diff/2} noisy=0
 ROP_RFINN op_rfinn 0 {rs_diff/2} noisy=0

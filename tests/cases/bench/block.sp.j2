@@ -7,6 +7,7 @@
 .param cmix={{ cmix }}
 .param iref={{ iref }}
 .param topmetal_rsh_factor={{ topmetal_rsh_factor }}
+.param f_tone={{ f_tone }}
 
 .subckt uwb_lna VDD VSS RFINP RFINN OUTP OUTN EN IREF D0 D1 D2 D3 D4
 * VB from a divider, and a DC path for IREF

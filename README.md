@@ -2,7 +2,7 @@
 
 yucsize sizes duty-cycled UWB receive front ends on IHP SG13G2 1.2 V CMOS. It reads the block's YAML specification and corner list, sweeps its own gm/ID tables in ngspice, writes a sizing record, and from that record draws every view that sign-off needs: an xschem schematic and its SPICE netlist, and a layout drawn with klayout.db around the kit's PCells. The block it is proven on is `uwb_lna`, a differential cascode LNA with inductive source degeneration and a 5-bit bias DAC.
 
-This release builds two cells through layout and sign-off: `lna_core`, the input and cascode pairs, and `lna_input`, one half's input network with the first spirals. The whole block `uwb_lna` exists as a schematic, with its op, sp, ac and noise benches judged by sign-off at three corners, and ideal stand-ins where bias_dac5 will sit. It also holds the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives, the invariant check of a sizing record, the project's own model of the kit's inductor2 spiral and the klayout-pex extraction of cells that hold spirals. Everything else of the specification is listed in `signoff/pending`.
+This release builds two cells through layout and sign-off: `lna_core`, the input and cascode pairs, and `lna_input`, one half's input network with the first spirals. The whole block `uwb_lna` exists as a schematic, with its op, sp, ac, noise, iip3 and startup benches judged by sign-off at three corners, a stability sweep to 20 GHz, a check of the receiver cascade against a behavioural mixer, and ideal stand-ins where bias_dac5 will sit. It also holds the device tables at three corners, the equation core (noise, input match, gain and start-up), the first sizing of the passives, the invariant check of a sizing record, the project's own model of the kit's inductor2 spiral and the klayout-pex extraction of cells that hold spirals. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -11,7 +11,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), a Python 3.12
     make
     make test
 
-`make` installs uv with pip, creates the virtual environment `.venv` from the machine's Python 3.12 (uv cannot download one here), installs the project with its imports, sweeps the device, writes a fresh sizing record under `build/views/` and builds every view there from the committed record. `make test` runs pytest, then `signoff run signoff/uwb_lna.toml`, then `make compare`.
+`make` installs uv with pip, creates the virtual environment `.venv` from the machine's Python 3.12 (uv cannot download one here), installs the project with its imports, sweeps the device, writes a fresh sizing record under `build/views/` and builds every view there from the committed record. `make test` runs `make check-record`, pytest, `make check-cascade`, then `signoff run signoff/uwb_lna.toml`, then `make compare`.
 
 xschem exits without a netlist when your HOME has no `.xschem` folder, so the views step creates one there if it is missing. CI creates it too, because it runs with an empty HOME.
 
@@ -29,12 +29,13 @@ The project imports PyYAML, numpy, scipy, sympy, jinja2, spicelib, klayout and s
 |---|---|---|
 | sweep | `make sweep` | `build/gmid/<device>_<corner>.npz`, the tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss_hot and ff_cold, and `build/gmid/index.json` |
 | size | `make size` | `build/views/sizing.yaml`, the sizing record just computed |
-| views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch`, `build/views/uwb_lna.sch` and their netlists `build/views/*.spice`, the cell symbols in `build/views/symbols/` and the bench decks `build/views/op.sp`, `sp.sp`, `ac.sp` and `noise.sp`, from the committed record, and the spiral model `build/views/inductor2.spice` |
+| views | `make views` | `build/views/lna_core.sch`, `build/views/lna_input.sch`, `build/views/uwb_lna.sch` and their netlists `build/views/*.spice`, the cell symbols in `build/views/symbols/` and the bench decks `build/views/op.sp`, `sp.sp`, `ac.sp`, `noise.sp`, `iip3.sp` and `startup.sp`, from the committed record, and the spiral model `build/views/inductor2.spice` |
 | layout | `make layout` | `build/gds/lna_core.gds` and `build/gds/lna_input.gds`, from the committed record |
 | check-record | `make check-record` | nothing; refuses a committed record that breaks an invariant |
 | half check | `python -m yucsize halfcheck RECORD` | `build/halfcheck/<corner>/`; prints a record's half in ngspice beside the equation core at every corner |
 | estimates | `python -m yucsize.estimates --refresh` | `design/uwb_lna/estimates.yaml`, outside `make`, from the layout and extraction of the current tree |
 | extract | `make extract` | `build/extracted/lna_input.spice`, the klayout-pex extraction of the cell that holds spirals |
+| check-cascade | `make check-cascade` | `build/cascade/<stage>/`; holds the simulated cascade of uwb_lna and a behavioural mixer against Equations 1 and 2 |
 | compare | `make compare` | nothing; holds sign-off's schematic figures against the record's predictions |
 | commit-views | `make commit-views` | the committed record `design/uwb_lna/sizing.yaml`, the schematics and symbols in `design/uwb_lna/`, their netlists in `cells/`, the decks in `benches/` and the model `models/inductor2.spice` |
 
@@ -142,7 +143,7 @@ The half-circuit model holds the 50 ohm source, Lp and Cp with their loss, the p
 | the kit's correlation, by a lone-device probe of M1 at 2.55 mA and 4 GHz | `tests/test_device_noise.py` | ngspice gives 4.24e-22, 4.82e-22 and 3.84e-22 A^2/Hz with the gate shorted, on 2.74 nH and on 58.5 fF; the model with c = -j cigid gives 4.16e-22, 4.56e-22 and 3.82e-22, and with the flipped phase the inductive and capacitive cases are 21 % and 19 % off |
 | the half-circuit code reduces to Equation 7 at tt, ss_hot and ff_cold | `tests/test_half_noise.py` | F - 1 of 0.0506, 0.0502 and 0.0537 from both |
 | the predicted NF against ngspice `.noise` of the same half circuit at tt | `tests/test_half_noise.py` | F - 1 of 0.772 against 0.761 at 4 GHz, and a band maximum of 3.27 dB against 3.17 dB; at 3.1 GHz M1's drain noise is the largest share (32 %) and Lg the next (28 %) |
-| the cascade against hand calculations, and G doubled and halved | `tests/test_cascade.py` | each moves the cascade NF and IIP3 by 1.25 to 2.30 dB |
+| the cascade against hand calculations, and G doubled and halved, with the mixer's term of Equation 2 at 30 times the LNA's | `tests/test_cascade.py` | G doubled moves the cascade NF by -1.87 dB and IIP3 by -2.94 dB, G halved by +2.30 dB and +2.87 dB |
 | the NF measurement on a 6 dB pad at 85 C and -40 C | `tests/test_measure.py` | within 0.0001 dB of the analytic NF |
 
 The NF measurement, `yucsize.measure`, takes the input-referred noise that ngspice writes after a noise analysis with `set sqrnoise`, in V^2/Hz against the source EMF, and gives F = 1 + inoise / (4 k 290 Rs). The bench's source resistors must be noiseless (`noisy=0`). Never give a resistor an instance `temp`, because ngspice adds TNOM to it. Without `sqrnoise` ngspice writes V/sqrt(Hz), and the figure is wrong by far more than any limit.
@@ -344,33 +345,89 @@ bias_dac5 is not built, so four ideal elements stand in for it, and the block is
 
 ### Benches
 
-`make views` writes the four decks from `yucsize/templates/*.sp.j2`, and sign-off runs each at tt, ss_hot and ff_cold on the schematic and then its measurement, `python -m yucsize.bench NAME`, in the run's folder. The decks read the band, the source, the load and the reference from the corner parameters that sign-off sets (f_low, f_high, rs_diff, cmix, iref), and the spiral model reads topmetal_rsh_factor. They sweep 39 points from f_low to f_high and drive the mid-scale code 16.
+`make views` writes the six decks from `yucsize/templates/*.sp.j2`, and sign-off runs each at tt, ss_hot and ff_cold on the schematic and then its measurement, `python -m yucsize.bench NAME`, in the run's folder. The decks read the band, the source, the load, the reference and the tone from the corner parameters that sign-off sets (f_low, f_high, rs_diff, cmix, iref, f_tone), and the spiral model reads topmetal_rsh_factor. The AC benches sweep 39 points from f_low to f_high, and every bench drives the mid-scale code 16.
 
 | Bench | Set-up | Figures |
 |---|---|---|
 | op | inputs to VSS through rs_diff/2, cmix on each output; EN high, then low | idd_ma (at 1.2 V for the idd row), ipd_ua |
-| sp | four single-ended ports of rs_diff/2, each driven in turn, the outputs AC coupled by 1 nF, cmix on each output inside the reference plane; the port voltages and currents into the block give the 4-port S matrix from power waves, and scikit-rf converts it to mixed mode | s11_max_db (greatest Sdd11), s12_max_db, s21_min_db |
+| sp | four single-ended ports of rs_diff/2, each driven in turn, the outputs AC coupled by 1 nF, cmix on each output inside the reference plane; the port voltages and currents into the block give the 4-port S matrix from power waves, and scikit-rf converts it to mixed mode; each port is driven again over 0.1 to 20 GHz at 50 points a decade | s11_max_db (greatest Sdd11), s12_max_db, s21_min_db over the band; mu_dd_min and mu_cc_min over the wide sweep |
 | ac | a floating 1 V differential EMF behind rs_diff/2 in each input, cmix on each output | gain_min_db, the least of \|v(OUTP) - v(OUTN)\| over half the EMF, gain_max_db, imbalance_db |
 | noise | the ac bench's source with noiseless resistors, `sqrnoise`, noise at v(OUTP, OUTN) referred to the EMF | nf_max_db, with 4 k 290 rs_diff added as the source's own noise |
+| iip3 | two tones 50 MHz either side of f_tone, each half of the differential source a grounded source behind rs_diff/2, cmix on each output; a transient from the operating point at each of two levels 5 dB apart | iip3_dbm, the slopes of both tones and both IM3 products, and the IM3 levels in dBc |
+| startup | one tone at f_tone from the same grounded halves; a settled run from the operating point with EN high, then a run that starts with EN low and raises EN at 5 ns | t_ready_ns, the settled amplitude and the last cycle's level against it |
 
 Every bench also checks its operating point. A reference copy of the block, terminated as in the op bench, runs beside the one under test, and the measurement fails the run when VB lies more than 5 % from the copy's VB, or when RFINP, RFINN, OUTP, OUTN, EN or D0 to D4 carries more than 1 uA of DC current through its 0 V sense source. `tests/test_bench.py` runs each deck on known networks through the same measurement: S11 and S12 of a series RLC and of a through, a differential and common-mode load with its port order swapped, a divider into cmix and a 6 dB pad at 85 C and -40 C, each against its hand value (the pad within 0.05 dB of its analytic NF).
 
-The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a fresh clone of commit 42ee5df. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
+#### Two-tone intercept
 
-| Corner | Worst S11 (dB) | Least gain (dB) | Greatest NF (dB) | Supply current (mA) | Worst S12 (dB) | Current with EN low (uA) |
-|---|---|---|---|---|---|---|
-| tt | -11.16 | 17.66 | 2.78 | 5.14 | -44.21 | 0.0023 |
-| ss_hot | -13.63 | 16.99 | 3.60 | 5.11 | -44.25 | 0.0032 |
-| ff_cold | -9.15 | 18.24 | 2.02 | 5.18 | -44.76 | 0.0008 |
-| limit | at most -10 | at least 14 | at most 5 | at most 6 | at most -35 | at most 1 |
+The tones lie at f_tone - 50 MHz and f_tone + 50 MHz, at -35 and -30 dBm of available power per tone (P = A^2 / (8 rs_diff) with A the tone's EMF amplitude). Each level's transient starts from the operating point with EN high and is kept from 40 ns to 60 ns. That 20 ns window holds whole cycles of both tones and of both IM3 products, because all four are multiples of 50 MHz. `yucsize.twotone` resamples the window at exactly 2048 uniform points with a cubic spline through ngspice's own time points, takes a rectangular FFT and reads each frequency at its own bin. It refuses a window that does not hold whole cycles, a time step over 1/16 of the period of the upper IM3 product, and a window that the run does not cover within one step. The deck limits the step to 2.5 ps and sets reltol to 1e-5 as a `.options` line, because an option in `.control` is lost at `reset`. At -35 dBm a 5 ps step read the upper IM3 product 1.8 dB under a run at 1.25 ps and reltol 1e-6, while the chosen settings agree with that run within 0.3 dB at -35 and -30 dBm. The measurement prints no figure and fails when an IM3 product rises by other than 3 +/- 0.3 dB per dB between the levels, or a tone by other than 1 +/- 0.1. The intercept is taken at the lower level from each IM3 product and its neighbouring tone, and iip3_dbm is the lower of the two.
+
+Those two levels were chosen from runs outside CI at tt of the same circuit without the reference copy, from -45 to -22.5 dBm per tone in steps of 2.5 dB, at 2.5 ps and reltol 1e-7. The upper IM3 product rises by 3.1 to 3.2 dB per dB up to -30 dBm, by 3.3 to -27.5 dBm and by 3.6 and 4.3 in the next two steps, so the block's higher orders set in near -27 dBm. At -40 and -45 dBm the products, 80 to 95 dB under the tones, moved by up to 9 dB between reltol 1e-5 and 1e-6, so they lie at the transient's numerical floor there.
+
+`tests/test_twotone.py` runs the real deck around a cubic stage y = 10 x - 10 x^3 whose EMF intercept, sqrt(4 a1 / (3 a3)) = 1.1547 V, is 2.2185 dBm. It reads 2.2159 dBm. The tests also hold slopes just inside and just past each tolerance, unequal IM3 products in both orders, a window of broken cycles, a coarse step, and missing, short or garbled files.
+
+#### Start-up
+
+The startup deck first runs 30 ns from the operating point with EN high and the tone at -45 dBm, which gives the settled amplitude. It then sets EN low at the start by `alterparam` and `reset`, ramps EN from 5 ns to 5.1 ns, and runs to 250.05 ns, 245 ns after EN crosses VDD/2. `yucsize.measure` reads the amplitude cycle by cycle in both runs and gives t_ready_ns from EN's crossing to the last time the amplitude leaves the 1 dB band about the settled amplitude, or no figure where the last cycle lies outside it. The deck's operating point, which the DR1 check reads, is the settled run's, with EN high. A reference copy of the block with EN held high gives VB for that check.
+
+The tone's level stands at least 36 dB under the input 1 dB compression point. One-tone runs of the startup deck's settled part outside CI, at -45 to -8 dBm, put the gain 1 dB down at about -8.1 and -8.9 dBm at tt and ss_hot, and 0.93 dB down at -8 dBm at ff_cold. The stand-ins for bias_dac5 switch with EN at once, so the bench times VB, the gates and the replica loop only, and the DAC gate line and the PMOS mirror stay open under `uwb_lna:spec:startup`.
+
+#### Stability
+
+The sp deck drives each port a second time over 0.1 to 20 GHz at 50 points a decade, and `yucsize.stability` gives the least Edwards-Sinsky mu, (1 - \|S11\|^2) / (\|S22 - Delta S11*\| + \|S12 S21\|), of the differential two-port (Sdd) and of the common-mode two-port (Scc) from the same mixed-mode network. The rows `stability_dd` and `stability_cc` in `signoff/uwb_lna.toml`, the project's own beside the specification's, hold each at 1 or more at every corner. mu judges the block with the bench's terminations, so a mode that would oscillate only into other terminations is not seen by it. `tests/test_stability.py` holds mu of a matched attenuator at 1/k^2 (4 for a 6 dB pad), a negative-resistance input below 1, values 1e-3 either side of 1, and the least picked in both orders. `tests/test_bench.py` runs the sp deck on a resistive pad (1.634 at 20 GHz, equal to its hand value with the mixer loads inside the reference plane) and on a block with -200 ohm at its input (0.333 at 3.99 GHz, as by hand).
+
+#### Figures
+
+The figures below are from `signoff run signoff/uwb_lna.toml` on the tree of commit COMMIT_A. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
+
+| Corner | Worst S11 (dB) | Least gain (dB) | Greatest NF (dB) | Supply current (mA) | IIP3 (dBm) | t_ready (ns) | Worst S12 (dB) | Current with EN low (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -11.16 | 17.66 | 2.78 | 5.14 | 2.16 | 80.1 | -44.21 | 0.0023 |
+| ss_hot | -13.63 | 16.99 | 3.60 | 5.11 | 2.04 | 93.8 | -44.25 | 0.0032 |
+| ff_cold | -9.15 | 18.24 | 2.02 | 5.18 | 1.95 | 67.5 | -44.76 | 0.0008 |
+| limit | at most -10 | at least 14 | at most 5 | at most 6 | at least -8 | at most 200 | at most -35 | at most 1 |
+
+The least mu is 1.058, 1.056 and 1.061 at tt, ss_hot and ff_cold for both the differential and the common-mode two-port, each at the sweep's top edge of 20 GHz. In every iip3 run the upper IM3 product (2 f2 - f1, 4.15 GHz) sets the figure, and the IM3 products rise by 3.08 to 3.18 dB per dB.
+
+On two cores (`taskset -c 2,3 signoff sim signoff/uwb_lna.toml BENCH --corner tt --schematic --samples 0`, while pytest ran on two other cores), one run of the iip3 bench took 31.6 s and one of the startup bench 18.6 s, so the two transient benches take about 150 s at three corners run one after another on two cores.
 
 The gain, NF and current hold at every corner. S11 misses at ff_cold at 3.1 GHz, because the schematic holds none of the capacitance that the sizing takes from the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output), and the input match was sized with it. With those capacitors added by hand to the netlist in the run folders of a `signoff run` on the tree of commit 42ee5df, and those decks run again with ngspice and the same measurement, S11 is -13.04, -12.35 and -11.57 dB, the least gain 18.87, 18.09 and 19.58 dB and the NF 2.91, 3.78 and 2.09 dB at tt, ss_hot and ff_cold. Those lie within 0.7 dB of the half check in S11 and 0.2 dB in gain, while the NF is 0.3 dB lower, because the half check takes each MIM at Q 50 and the kit's cmim model carries 55 mohm. The miss stands in `signoff/pending` until the extracted block replaces the schematic. The largest gain difference between the halves over 40 mismatch samples at tt is 0.267 dB.
+
+### Cascade check
+
+    make check-cascade
+
+holds Equations 1 and 2 against a simulated receiver cascade at tt, the uwb_lna schematic followed on its outputs by a behavioural mixer. The mixer, a bench element of this check alone, is a cubic stage v = u - a3 u^3 of u, the voltage at its gate, with a noise resistor in series with that gate. The resistor is (F2 - 1) 100 ohm, which gives an NF of about 19 dB referred to the 100 ohm differential source, and a3 puts the mixer's intercept amplitude at its gate at \|vout / vs\| times the LNA's EMF intercept over the root of 30. The mixer's term of Equation 2 is then 30 times the LNA's, so the phase between the two IM3 products moves the cascade intercept by at most 0.29 dB. `python -m yucsize.cascade_bench` runs three stages, each with a noise run, an AC run and the iip3 deck's two-tone runs read by the same measurement: the LNA alone, from which the mixer is set, the mixer alone and the cascade. It applies Equations 1 and 2 to the linear noise factors at f_tone and G = \|vout / vs\|^2 of the LNA, and fails when the cascade's NF or IIP3 lies more than 0.5 dB from them, or when either lies within 0.5 dB of the sums with G doubled or halved.
+
+In the run of `make check-cascade` on the tree of commit COMMIT_A the figures were these.
+
+| Stage | NF at f_tone (dB) | \|vout / vs\| | IIP3 (dBm) |
+|---|---|---|---|
+| LNA alone | CASC_LNA_NF | CASC_LNA_G | CASC_LNA_IIP3 |
+| mixer alone | CASC_MIX_NF | 1 | CASC_MIX_IIP3 |
+| cascade | CASC_NF | | CASC_IIP3 |
+| Equations 1 and 2 | CASC_EQ_NF | | CASC_EQ_IIP3 |
+| with G doubled | CASC_EQ2_NF | | CASC_EQ2_IIP3 |
+| with G halved | CASC_EQH_NF | | CASC_EQH_IIP3 |
+
+The mixer alone reads its intercept CASC_MIX_CLOSED of its closed form. `tests/test_cascade_bench.py` holds the judgement just inside and just past 0.5 dB on either figure in both directions, shows that a noiseless linear mixer cannot tell a wrong G (the failing case of DR23), and refuses missing or garbled runs.
 
 ### Predicted and simulated figures
 
     python -m yucsize compare design/uwb_lna/sizing.yaml
 
-reads sign-off's table of the schematic runs (`build/signoff/uwb_lna/spec/values.csv`) and its report, and prints each figure beside the record's prediction at each corner. It judges the linear quantity: \|S11\|, the voltage gain, F - 1 and the current, the predicted current being both halves and the replica's source. A figure fails at a ratio past 2 either way, or at a sign error, where the shift from tt to another corner is over 10 % in the prediction and in the simulation but of opposite sign. It exits with 1 on a failure and 2 on a missing or garbled input, and `make test` runs it after sign-off. In the same run every figure holds. The least gain lies 0.87 to 0.91 times the prediction and F - 1 0.76 to 0.80 times, both mostly from the wiring estimates, and S11 at ff_cold reads 1.50 times the predicted \|S11\|.
+reads sign-off's values table (`build/signoff/uwb_lna/spec/values.csv`) and its report, and prints each figure beside the record's prediction at each corner. It judges the linear quantity: \|S11\|, the voltage gain, F - 1, the current and the start-up time t_ready, the predicted current being both halves and the replica's source. A figure fails at a ratio past 2 either way, or at a sign error, where the shift from tt to another corner is over 10 % in the prediction and in the simulation but of opposite sign. It exits with 1 on a failure and 2 on a missing or garbled input, and `make test` runs it after sign-off.
+
+The record holds two predictions of the same sizes, and compare picks one by the netlist you name with `--netlist`. It prints the section it reads, and it refuses any other netlist name and a record that lacks the section.
+
+| `--netlist` | Rows and report items read | Prediction |
+|---|---|---|
+| `schematic` (the default) | netlist column `schematic`, items such as `s11/schematic` | `network.predicted_without_estimates` |
+| `layout` | netlist column `layout`, which sign-off writes for the extracted netlist, items named by the row alone | `network.predicted` |
+
+The schematic holds none of the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output of each half), so you compare it with the prediction of the circuit without them. The extracted block carries its own wiring and is compared with the prediction that includes the estimates. uwb_lna is not drawn yet, so `make compare` reads the schematic.
+
+On the sign-off run of the tree of commit COMMIT_A (the table above), compare read `network.predicted_without_estimates` and held every figure. \|S11\| lies 1.05 to 1.14 times the prediction, with shifts from tt of -24.8 % and +26.0 % against -18.7 % and +29.6 % predicted, the least gain 1.02 to 1.03 times, F - 1 0.82 to 0.83 times, the current 0.99 to 1.00 times and t_ready 0.99 times (93.8 ns against 94.7 ns at ss_hot). The same run held to `network.predicted` reads \|S11\| at ff_cold 1.50 times the prediction, with a shift of +26 % against a predicted -6 %, which the dead band lets through, and that is why the schematic is no longer compared with it. Without the estimates the predicted start-up is 1.6 to 1.7 ns shorter. Taking cgnet_f out of the capacitance that each gate charges through Rg shortens it by about 2 ns, and taking cpad_f and cout_f out of the tone gain lengthens it by about 0.4 ns.
 
 ## Faults
 
@@ -384,12 +441,13 @@ Each fault is a patch in `tests/faults/` that sign-off plants in a copy of the p
 | correlation phase flipped | `correlation_phase.patch` sets c = +j cigid in the device noise model | none | `make check-device-noise`, which prints `device noise model disagrees with ngspice` |
 | Ls halved in the record | `ls_halved.patch` halves Ls in the committed record, the element and its spiral's geometry together | `make views layout extract` | `make check-record`, which prints `broken: omega_T Ls = Rs at tt` (entry `ls_halved_invariant`), and spec:s11/schematic (entry `ls_halved_s11`, a listed miss, because the clean schematic already misses S11 at ff_cold) |
 | M1 width cut | `m1_width_cut.patch` cuts M1 from 64 to 24 fingers in the committed record and leaves the replica as it is | `make views layout extract` | spec:gain/schematic (entry `m1_width_cut_gain`) and spec:nf/schematic (entry `m1_width_cut_nf`) |
+| G unsquared in Friis's sums | `cascade_gain_unsquared.patch` takes G as \|vout / vs\| instead of its square | none | `make check-cascade`, which prints `from Equations 1 and 2` |
 
 The runs that cover the first four findings of the design review (`doc/design_review.rst` keeps each with its figures) are these.
 
 | Finding | Covered by |
 |---|---|
-| DR1, DC-coupled input collapses the bias | the operating-point check of every bench in `signoff run` (VB within 5 % of the reference copy's, no port over 1 uA), and `tests/test_bench.py` just inside and just past both bounds |
+| DR1, DC-coupled input collapses the bias | the operating-point check of every bench in `signoff run` (VB within 5 % of the reference copy's, no port over 1 uA), the startup bench with grounded source ports, and `tests/test_bench.py` just inside and just past both bounds |
 | DR2, NF bench source at 317 K | `tests/test_measure.py` and `tests/test_bench.py`, a 6 dB pad at 85 C and -40 C against its analytic NF, the second through the noise bench of uwb_lna |
 | DR3, M1 width cut survives a derived replica | the `m1_width_cut_gain` and `m1_width_cut_nf` entries in `signoff run`, both caught |
 | DR4, Ls halved lands at the S11 edge | the `ls_halved_invariant` entry in `signoff run`, caught, and the `ls_halved_s11` entry, listed as a miss while the clean schematic misses S11 at ff_cold |
