@@ -21,7 +21,7 @@ First review of the plan
      - With RFIN held at VB through Lp, 50 ohm ports to ground pull VB to a few mV and M1 carries almost nothing. Outputs at VDD drive tens of mA into DC-coupled ports.
      - high
      - Lp to VSS, a series MIM Cc in the series branch, each gate fed from VB through Rg, and AC-coupled output ports in the benches.
-     - In part. Every bench of ``signoff run`` (op, sp, ac, noise, iip3 and startup, at tt, ss_hot and ff_cold and on 40 mismatch samples of ac) writes VB and the DC current into RFINP, RFINN, OUTP, OUTN, EN and D0 to D4 through 0 V sense sources, and ``python -m yucsize.bench`` fails the run when VB lies more than 5 % from VB of a reference copy of the block terminated as in the op bench, or when any port carries more than 1 uA. In the sign-off run of `.ci/run` on a fresh clone of commit 42ee5df, VB was 0.5726, 0.6089 and 0.5454 V and no port carried current. ``tests/test_bench.py`` holds the check at 4.99 % and 5.01 % of VB in both directions and at 0.999 and 1.001 uA of either sign. The iip3 and startup benches feed each input from a grounded source behind rs_diff/2, and the startup bench makes the check in its settled run with EN high. In the sign-off run of the tree of commit COMMIT_A both passed it at every corner with VB of 0.5726, 0.6089 and 0.5454 V and no port current. The same runs on the extracted block, and the start-up through bias_dac5, wait for those cells (``yucsize:review:DR1``).
+     - In part. Every bench of ``signoff run`` (op, sp, ac, noise, iip3 and startup, at tt, ss_hot and ff_cold and on 40 mismatch samples of ac) writes VB and the DC current into RFINP, RFINN, OUTP, OUTN, EN and D0 to D4 through 0 V sense sources, and ``python -m yucsize.bench`` fails the run when VB lies more than 5 % from VB of a reference copy of the block terminated as in the op bench, or when any port carries more than 1 uA. In the sign-off run of `.ci/run` on a fresh clone of commit 42ee5df, VB was 0.5726, 0.6089 and 0.5454 V and no port carried current. ``tests/test_bench.py`` holds the check at 4.99 % and 5.01 % of VB in both directions and at 0.999 and 1.001 uA of either sign. The iip3 and startup benches feed each input from a grounded source behind rs_diff/2, and the startup bench makes the check in its settled run with EN high. In the sign-off run of ``.ci/run`` on a fresh clone of commit 9686f6b both passed it at every corner with VB of 0.5726, 0.6089 and 0.5454 V and no port current. The same runs on the extracted block, and the start-up through bias_dac5, wait for those cells (``yucsize:review:DR1``).
    * - DR2
      - NF bench source at 317 K
      - ngspice adds TNOM to a resistor's instance temp, so the source sits at 317 K and F - 1 reads low by 290/317. A block at 5.27 dB reads 5.0 dB.
@@ -109,7 +109,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - The plan took the settled gain from the end of the start-up run itself. A block that settles with a 120 ns time constant is ready at 266 ns and misses. A run that stops 200 ns after EN has reached only 81 % of the final gain, takes that as settled and puts the 1 dB point at 154 ns, which passes. No slow block can read above the limit this way.
      - high
      - The settled amplitude is taken from a second short transient that starts from the operating point with EN high. The start-up run lasts at least 240 ns after EN, and a run that has not come within 1 dB of the settled amplitude by its end gives no figure and fails.
-     - ``yucsize.measure`` takes the settled amplitude from a second run that starts from the operating point, refuses a run under 240 ns after EN or one that ends outside the 1 dB band, and ``tests/test_startup_measure.py`` holds it on exponential envelopes: a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and the same envelope over a 250 ns run is refused because it ends 1.16 dB low. The startup bench of ``signoff run`` runs 30 ns from the operating point with EN high for the settled amplitude, then 245 ns after EN crosses VDD/2 from EN low, and reads t_ready of 80.1, 93.8 and 67.5 ns at tt, ss_hot and ff_cold on the schematic in the sign-off run of the tree of commit COMMIT_A, each run ending within 0.004 dB of the settled amplitude. ``make compare`` holds those against the start-up model's 80.6, 94.7 and 68.0 ns.
+     - ``yucsize.measure`` takes the settled amplitude from a second run that starts from the operating point, refuses a run under 240 ns after EN or one that ends outside the 1 dB band, and ``tests/test_startup_measure.py`` holds it on exponential envelopes: a 120 ns time constant reads 266.25 ns, a miss against the specification's 200 ns, and the same envelope over a 250 ns run is refused because it ends 1.16 dB low. The startup bench of ``signoff run`` runs 30 ns from the operating point with EN high for the settled amplitude, then 245 ns after EN crosses VDD/2 from EN low, and reads t_ready of 80.1, 93.8 and 67.5 ns at tt, ss_hot and ff_cold on the schematic in the sign-off run of ``.ci/run`` on a fresh clone of commit 9686f6b, each run ending within 0.004 dB of the settled amplitude. ``make compare`` holds those against the start-up model's 80.6, 94.7 and 68.0 ns.
    * - DR14
      - Spiral capacitance counted twice
      - The pi model holds each spiral's oxide capacitance, and klayout-pex also extracts capacitance on every cell that holds inductors. Tens of femtofarads per spiral then appear twice on RFIN, the gate path and the outputs. By the plan's own figures, 30 fF on the gate and 60 fF on RFIN move S11 by 1.2 dB, so closure would tune Cp, Cex and the load around capacitance that is not there, and the block as made would be tuned too high.
@@ -169,7 +169,7 @@ These findings were raised against the plan after ``lna_core`` was built, and th
      - A noiseless, linear mixer zeroes the second terms of Equations 1 and 2, so Friis and the simulated cascade both return the LNA's own NF and IIP3 for any G. A tool that takes 17.5 dB as a linear gain, forgets to square the voltage gain or doubles it shows no error. The plan's G, the squared voltage gain from the LNA's input, is also four times too large, because Friis needs G against the source EMF. With F1 = 2.40, 17.5 dB of gain and a mixer of 19 dB NF referred to 100 ohm, G = 56.2 gives a cascade NF of 5.8 dB where the correct G = 14.0 gives 9.0 dB.
      - high
      - G = \|vout / vs\|^2 with EMF intercept amplitudes. The cascade bench uses a behavioural mixer with a conversion gain, an input noise voltage and a cubic term near the LNA's own. The mixer's intercept at its gate is \|vout / vs\| times the LNA's EMF intercept, because an intercept set from the voltage gain of Equation 4 lets a halved G move the cascade IIP3 by only 0.46 dB. G doubled or halved then moves the cascade NF by 1.35 to 2.3 dB and IIP3 by 1.25 to 1.76 dB. The bench runs at tt, because at 85 C the mixer's noise resistor alone moves F2 by 0.9 dB.
-     - ``tests/test_cascade.py`` holds Equations 1 and 2 against hand calculations (G = 14.06 gives 9.02 dB, the wrong G = 56.2 gives 5.79 dB) and, with the mixer's term of Equation 2 at 30 times the LNA's (DR40), G doubled moves the cascade NF by -1.87 dB and IIP3 by -2.94 dB, and G halved by +2.30 dB and +2.87 dB. ``make check-cascade``, which ``make test`` runs, holds the simulated cascade of the uwb_lna schematic and a behavioural mixer at tt against Equations 1 and 2 within 0.5 dB, and requires G doubled and halved to miss by more than 0.5 dB on both NF and IIP3. In the run on the tree of commit COMMIT_A the cascade read CASC_NF dB and CASC_IIP3 dBm against CASC_EQ_NF dB and CASC_EQ_IIP3 dBm from the equations, G doubled gave CASC_EQ2_NF dB and CASC_EQ2_IIP3 dBm and G halved CASC_EQH_NF dB and CASC_EQH_IIP3 dBm. ``tests/test_cascade_bench.py`` shows that a noiseless linear mixer fails the check. The ``cascade_gain_unsquared`` fault takes G as \|vout / vs\| in the sums, and ``signoff run`` reports it caught.
+     - ``tests/test_cascade.py`` holds Equations 1 and 2 against hand calculations (G = 14.06 gives 9.02 dB, the wrong G = 56.2 gives 5.79 dB) and, with the mixer's term of Equation 2 at 30 times the LNA's (DR40), G doubled moves the cascade NF by -1.87 dB and IIP3 by -2.94 dB, and G halved by +2.30 dB and +2.87 dB. ``make check-cascade``, which ``make test`` runs, holds the simulated cascade of the uwb_lna schematic and a behavioural mixer at tt against Equations 1 and 2 within 0.5 dB, and requires G doubled and halved to miss by more than 0.5 dB on both NF and IIP3. In the run on ``.ci/run`` on a fresh clone of commit 9686f6b the cascade read 5.02 dB and -12.60 dBm against 5.02 dB and -12.62 dBm from the equations, G doubled gave 3.89 dB and -15.56 dBm and G halved 6.67 dB and -9.75 dBm. ``tests/test_cascade_bench.py`` shows that a noiseless linear mixer fails the check. The ``cascade_gain_unsquared`` fault takes G as \|vout / vs\| in the sums, and ``signoff run`` reports it caught.
    * - DR24
      - S11 binds together with NF
      - The plan concluded from its joint-corner estimates that S11 does not bind. In each of the four sizings S11 ends on its -12.5 dB bound, so the optimizer trades it against NF, and the Q = 15 sizing has no slack on either row before extraction.
@@ -264,7 +264,7 @@ These findings were raised against the plan after the op, sp, ac and noise bench
      - The schematic is compared with a prediction of another circuit
      - ``yucsize compare`` held the schematic against predictions with 214 fF of wiring estimates per half that the schematic does not hold. At ff_cold it read 1.50 on \|S11\| and opposite shifts from tt and still said it held.
      - The record holds the prediction without the wiring estimates beside the one with them, and compare takes the one for the netlist it reads.
-     - ``make size`` writes ``network.predicted_without_estimates`` beside ``network.predicted``, and ``yucsize compare`` reads the first for the schematic netlist and the second for the extracted one, refuses any other netlist and says which it read. On the sign-off run of the tree of commit COMMIT_A it held \|S11\| at 1.05 to 1.14 times the prediction with shifts of the predicted sign (+26.0 % against +29.6 % at ff_cold), the gain at 1.02 to 1.03, F - 1 at 0.82 to 0.83, the current at 0.99 to 1.00 and t_ready at 0.99. ``tests/test_compare.py`` passes one values table against one section and fails it against the other.
+     - ``make size`` writes ``network.predicted_without_estimates`` beside ``network.predicted``, and ``yucsize compare`` reads the first for the schematic netlist and the second for the extracted one, refuses any other netlist and says which it read. On the sign-off run of ``.ci/run`` on a fresh clone of commit 9686f6b it held \|S11\| at 1.05 to 1.14 times the prediction with shifts of the predicted sign (+26.0 % against +29.6 % at ff_cold), the gain at 1.02 to 1.03, F - 1 at 0.82 to 0.83, the current at 0.99 to 1.00 and t_ready at 0.99. ``tests/test_compare.py`` passes one values table against one section and fails it against the other.
    * - DR35
      - The sizing's targets are constants of the tool
      - A specification with a lower supply limit is sized to the tool's own 5.4 mA, and its start-up share and the frequency of the spirals' Q are constants too.
@@ -274,7 +274,7 @@ These findings were raised against the plan after the op, sp, ac and noise bench
      - Stability is never checked
      - The block has 25 to 26 dB of gain peak near 5 GHz and eight spirals, and no run looks outside 3.1 to 5 GHz.
      - The sp bench sweeps 0.1 to 20 GHz and prints the least mu of the differential and common-mode two-ports, which a row of the project's configuration holds at 1 or more at every corner.
-     - In part. The sp bench of ``signoff run`` sweeps 0.1 to 20 GHz at 50 points a decade, and the rows ``stability_dd`` and ``stability_cc`` of ``signoff/uwb_lna.toml`` hold the least mu of Sdd and Scc at 1 or more. On the schematic in the sign-off run of the tree of commit COMMIT_A both read 1.058, 1.056 and 1.061 at tt, ss_hot and ff_cold, at 20 GHz. ``tests/test_stability.py`` and ``tests/test_bench.py`` hold the measurement on a matched attenuator (1/k^2), a resistive pad through the sp deck (1.634 at 20 GHz, as by hand), a negative-resistance input (0.333, a miss), values 1e-3 either side of 1 and broken files. The rows' layout items wait for uwb_lna's layout (``uwb_lna:spec:stability_dd``, ``uwb_lna:spec:stability_cc``).
+     - In part. The sp bench of ``signoff run`` sweeps 0.1 to 20 GHz at 50 points a decade, and the rows ``stability_dd`` and ``stability_cc`` of ``signoff/uwb_lna.toml`` hold the least mu of Sdd and Scc at 1 or more. On the schematic in the sign-off run of ``.ci/run`` on a fresh clone of commit 9686f6b both read 1.058, 1.056 and 1.061 at tt, ss_hot and ff_cold, at 20 GHz. ``tests/test_stability.py`` and ``tests/test_bench.py`` hold the measurement on a matched attenuator (1/k^2), a resistive pad through the sp deck (1.634 at 20 GHz, as by hand), a negative-resistance input (0.333, a miss), values 1e-3 either side of 1 and broken files. The rows' layout items wait for uwb_lna's layout (``uwb_lna:spec:stability_dd``, ``uwb_lna:spec:stability_cc``).
    * - DR37
      - The spirals' mutual inductance is not modelled
      - klayout-pex extracts capacitance only, so no run holds the magnetic coupling between spirals, which reaches 0.041 with LL 10 um from Lg.
@@ -294,7 +294,7 @@ These findings were raised against the plan after the op, sp, ac and noise bench
      - The cascade IIP3 check assumes that the two IM3 products add in phase
      - With the mixer's term of Equation 2 equal to the LNA's, the phase between the two IM3 products moves the cascade IIP3 by 1.5 dB at 90 degrees, and M1 is expansive at its bias.
      - The mixer's intercept at its gate is set so that its term of Equation 2 is 30 times the LNA's, which bounds the phase error to 0.29 dB.
-     - ``yucsize.equations.cascade.behavioural_mixer`` sets the mixer's intercept at \|vout / vs\| times the LNA's EMF intercept over the root of 30, and ``tests/test_cascade.py`` holds the ratio of the two terms at 30. In the run of ``make check-cascade`` on the tree of commit COMMIT_A the simulated cascade IIP3 lay CASC_IIP3_ERR dB from Equation 2.
+     - ``yucsize.equations.cascade.behavioural_mixer`` sets the mixer's intercept at \|vout / vs\| times the LNA's EMF intercept over the root of 30, and ``tests/test_cascade.py`` holds the ratio of the two terms at 30. In the run of ``make check-cascade`` on ``.ci/run`` on a fresh clone of commit 9686f6b the simulated cascade IIP3 lay 0.02 dB from Equation 2.
    * - DR41
      - The current-steering DAC breaks the allotment and the off state
      - A 1:1 mirror with its dump to VDD draws about 380 uA at code 16, and units steered to the dump draw about 250 uA with EN low.

@@ -16,7 +16,6 @@ Q_FREQUENCIES_HZ = (3.1e9, 4.0e9, 5.0e9)
 BUILD = spec.ROOT / "build" / "size"
 OUT = spec.ROOT / "build" / "views" / "sizing.yaml"
 SHARES_KEPT = 8
-ESTIMATES = ("cpad_f", "cgnet_f", "cout_f")
 
 REASONS = {
     "M1": (
@@ -151,7 +150,7 @@ def predictions(data, folder, values=None):
 
 def without_estimates(data):
     """The record's flat network mapping with the wiring estimates at zero."""
-    return {**block.network(data), **{key: 0.0 for key in ESTIMATES}}
+    return {**block.network(data), **{key: 0.0 for key in estimates.FIGURES}}
 
 
 class Startup:
@@ -332,7 +331,7 @@ def network_section(values, figures_in, spirals, sizer):
     """The record's network section: elements, estimates with their runs, the MIM loss and the spirals."""
     return {
         "elements": {key: values[key] for key in block.NETWORK["elements"]},
-        "estimates": {key: values[key] for key in ("cpad_f", "cgnet_f", "cout_f")},
+        "estimates": {key: values[key] for key in estimates.FIGURES},
         "losses": {key: values[key] for key in ("mim_q", "q_frequency_hz")},
         "estimate_runs": dict(figures_in.runs),
         "spirals": spiral_section(spirals, sizer.corner_settings),

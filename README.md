@@ -378,7 +378,7 @@ The sp deck drives each port a second time over 0.1 to 20 GHz at 50 points a dec
 
 #### Figures
 
-The figures below are from `signoff run signoff/uwb_lna.toml` on the tree of commit COMMIT_A. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
+The figures below are from `signoff run signoff/uwb_lna.toml` in `.ci/run` on a fresh clone of commit 9686f6b. The op bench ran at 1.2 V at every corner for idd and at the corner's supply for ipd.
 
 | Corner | Worst S11 (dB) | Least gain (dB) | Greatest NF (dB) | Supply current (mA) | IIP3 (dBm) | t_ready (ns) | Worst S12 (dB) | Current with EN low (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -399,18 +399,18 @@ The gain, NF and current hold at every corner. S11 misses at ff_cold at 3.1 GHz,
 
 holds Equations 1 and 2 against a simulated receiver cascade at tt, the uwb_lna schematic followed on its outputs by a behavioural mixer. The mixer, a bench element of this check alone, is a cubic stage v = u - a3 u^3 of u, the voltage at its gate, with a noise resistor in series with that gate. The resistor is (F2 - 1) 100 ohm, which gives an NF of about 19 dB referred to the 100 ohm differential source, and a3 puts the mixer's intercept amplitude at its gate at \|vout / vs\| times the LNA's EMF intercept over the root of 30. The mixer's term of Equation 2 is then 30 times the LNA's, so the phase between the two IM3 products moves the cascade intercept by at most 0.29 dB. `python -m yucsize.cascade_bench` runs three stages, each with a noise run, an AC run and the iip3 deck's two-tone runs read by the same measurement: the LNA alone, from which the mixer is set, the mixer alone and the cascade. It applies Equations 1 and 2 to the linear noise factors at f_tone and G = \|vout / vs\|^2 of the LNA, and fails when the cascade's NF or IIP3 lies more than 0.5 dB from them, or when either lies within 0.5 dB of the sums with G doubled or halved.
 
-In the run of `make check-cascade` on the tree of commit COMMIT_A the figures were these.
+In the run of `make check-cascade` in `.ci/run` on a fresh clone of commit 9686f6b the figures were these.
 
 | Stage | NF at f_tone (dB) | \|vout / vs\| | IIP3 (dBm) |
 |---|---|---|---|
-| LNA alone | CASC_LNA_NF | CASC_LNA_G | CASC_LNA_IIP3 |
-| mixer alone | CASC_MIX_NF | 1 | CASC_MIX_IIP3 |
-| cascade | CASC_NF | | CASC_IIP3 |
-| Equations 1 and 2 | CASC_EQ_NF | | CASC_EQ_IIP3 |
-| with G doubled | CASC_EQ2_NF | | CASC_EQ2_IIP3 |
-| with G halved | CASC_EQH_NF | | CASC_EQH_IIP3 |
+| LNA alone | 2.35 | 7.453 | 2.28 |
+| mixer alone | 19.15 | 1 | 4.97 |
+| cascade | 5.02 | | -12.60 |
+| Equations 1 and 2 | 5.02 | | -12.62 |
+| with G doubled | 3.89 | | -15.56 |
+| with G halved | 6.67 | | -9.75 |
 
-The mixer alone reads its intercept CASC_MIX_CLOSED of its closed form. `tests/test_cascade_bench.py` holds the judgement just inside and just past 0.5 dB on either figure in both directions, shows that a noiseless linear mixer cannot tell a wrong G (the failing case of DR23), and refuses missing or garbled runs.
+The mixer alone reads its intercept 1.5847 V against the 1.5819 V of its closed form. `tests/test_cascade_bench.py` holds the judgement just inside and just past 0.5 dB on either figure in both directions, shows that a noiseless linear mixer cannot tell a wrong G (the failing case of DR23), and refuses missing or garbled runs.
 
 ### Predicted and simulated figures
 
@@ -427,7 +427,7 @@ The record holds two predictions of the same sizes, and compare picks one by the
 
 The schematic holds none of the wiring estimates (103.6 fF on RFIN, 68.8 fF on the gate net and 41.9 fF on the output of each half), so you compare it with the prediction of the circuit without them. The extracted block carries its own wiring and is compared with the prediction that includes the estimates. uwb_lna is not drawn yet, so `make compare` reads the schematic.
 
-On the sign-off run of the tree of commit COMMIT_A (the table above), compare read `network.predicted_without_estimates` and held every figure. \|S11\| lies 1.05 to 1.14 times the prediction, with shifts from tt of -24.8 % and +26.0 % against -18.7 % and +29.6 % predicted, the least gain 1.02 to 1.03 times, F - 1 0.82 to 0.83 times, the current 0.99 to 1.00 times and t_ready 0.99 times (93.8 ns against 94.7 ns at ss_hot). The same run held to `network.predicted` reads \|S11\| at ff_cold 1.50 times the prediction, with a shift of +26 % against a predicted -6 %, which the dead band lets through, and that is why the schematic is no longer compared with it. Without the estimates the predicted start-up is 1.6 to 1.7 ns shorter. Taking cgnet_f out of the capacitance that each gate charges through Rg shortens it by about 2 ns, and taking cpad_f and cout_f out of the tone gain lengthens it by about 0.4 ns.
+On the sign-off run in `.ci/run` on a fresh clone of commit 9686f6b (the table above), compare read `network.predicted_without_estimates` and held every figure. \|S11\| lies 1.05 to 1.14 times the prediction, with shifts from tt of -24.8 % and +26.0 % against -18.7 % and +29.6 % predicted, the least gain 1.02 to 1.03 times, F - 1 0.82 to 0.83 times, the current 0.99 to 1.00 times and t_ready 0.99 times (93.8 ns against 94.7 ns at ss_hot). The same run held to `network.predicted` reads \|S11\| at ff_cold 1.50 times the prediction, with a shift of +26 % against a predicted -6 %, which the dead band lets through, and that is why the schematic is no longer compared with it. Without the estimates the predicted start-up is 1.6 to 1.7 ns shorter. Taking cgnet_f out of the capacitance that each gate charges through Rg shortens it by about 2 ns, and taking cpad_f and cout_f out of the tone gain lengthens it by about 0.4 ns.
 
 ## Faults
 
