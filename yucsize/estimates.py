@@ -13,7 +13,7 @@ from typing import NamedTuple
 import yaml
 
 from . import extract
-from .errors import InputError
+from .errors import InputError, read_text
 from .ngspice import spice_number
 from .record import RECORD
 from .spec import ROOT, read_yaml
@@ -134,12 +134,7 @@ def load(path=PATH):
 def read_capacitors(path):
     """The capacitors of a klayout-pex netlist or of the project's extraction, in F."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, "is missing") from None
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
+    text = read_text(path)
 
     # Find the version in the header
     version = next(filter(None, (KPEX_VERSION.search(line) for line in text.splitlines() if line.startswith("*"))), None)

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from . import inductor, kit
 from .ngspice import spice_number
-from .errors import InputError
+from .errors import InputError, read_text
 
 # Kit layers
 IND = 27
@@ -373,12 +373,7 @@ def subcircuit(path, text):
 def read_netlist(path):
     """The subcircuit of a klayout-pex 2.5D netlist: ports, device lines and capacitors by number."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, "is missing; klayout-pex wrote no netlist") from None
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
+    text = read_text(path, "is missing; klayout-pex wrote no netlist")
 
     name, ports, body = subcircuit(path, text)
     netlist = Netlist(name, ports, [], {})
@@ -409,12 +404,7 @@ def read_netlist(path):
 def read_table(path):
     """The capacitors of klayout-pex's 2.5D table by number, in F, with the substrate as VSUBS."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "is missing; klayout-pex wrote no capacitance table") from None
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
+    lines = read_text(path, "is missing; klayout-pex wrote no capacitance table").splitlines()
     if not lines or lines[0].split(";")[:4] != TABLE_HEADER:
         raise InputError(path, f"should begin with the header {';'.join(TABLE_HEADER)}")
     table = {}

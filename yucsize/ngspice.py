@@ -10,7 +10,7 @@ import numpy as np
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
-from .errors import InputError
+from .errors import InputError, read_text
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 WARNING_LINE = re.compile(r"^\s*warning\b", re.IGNORECASE)
@@ -68,12 +68,7 @@ def check_log(path):
 def read_columns(path, header, rows=None):
     """Parse a wrdata file with a header line, every field numeric."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, "is missing; the run wrote no output") from None
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
+    text = read_text(path, "is missing; the run wrote no output")
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
