@@ -93,7 +93,7 @@ A diode-connected replica runs at VDS = VGS while M1's drain sits one cascode VG
 | ss_hot | 2.481 | 0.405 | 0.609 | 50 |
 | ff_cold | 2.537 | 0.681 | 0.546 | 427 |
 
-The figures are `make size`'s operating-point runs of the committed record. The current stays within 1.2 % of tt, and with the currents of both halves and the allotment the block draws at most 5.37 mA. y sits only 50 mV under VDD at ss_hot, which bias_dac5's PMOS output must work in, so that stays open in `signoff/pending`. The start-up model integrates VB through the loop, with y solved at each step, and `tests/test_startup.py` holds it against a transient of the replica, VB and both gates at ss_hot within 10 %.
+The figures are `make size`'s operating-point runs of the committed record. The current stays within 1.2 % of tt, and with the currents of both halves and the allotment the block draws at most 5.37 mA. y sits only 50 mV under VDD at ss_hot, which bias_dac5's PMOS output must work in, so that stays open in `signoff/pending`. Colder slow corners leave less room, and at ss, -40 C and 1.08 V y lies above VDD, so no PMOS output can feed the loop there until the loop and bias_dac5 are designed together. The start-up model integrates VB through the loop, with y solved at each step, and `tests/test_startup.py` holds it against a transient of the replica, VB and both gates at ss_hot within 10 %.
 
 ### Predicted and checked figures
 
@@ -370,7 +370,7 @@ Those two levels were chosen from runs outside CI at tt of the same circuit with
 
 The startup deck first runs 30 ns from the operating point with EN high and the tone at -45 dBm, which gives the settled amplitude. It then sets EN low at the start by `alterparam` and `reset`, ramps EN from 5 ns to 5.1 ns, and runs to 250.05 ns, 245 ns after EN crosses VDD/2. `yucsize.measure` reads the amplitude cycle by cycle in both runs and gives t_ready_ns from EN's crossing to the last time the amplitude leaves the 1 dB band about the settled amplitude, or no figure where the last cycle lies outside it. The deck's operating point, which the DR1 check reads, is the settled run's, with EN high. A reference copy of the block with EN held high gives VB for that check.
 
-The tone's level stands at least 36 dB under the input 1 dB compression point. One-tone runs of the startup deck's settled part outside CI, at -45 to -8 dBm, put the gain 1 dB down at about -8.1 and -8.9 dBm at tt and ss_hot, and 0.93 dB down at -8 dBm at ff_cold. The stand-ins for bias_dac5 switch with EN at once, so the bench times VB, the gates and the replica loop only, and the DAC gate line and the PMOS mirror stay open under `uwb_lna:spec:startup`. `tests/test_bench_transients.py` runs the startup and iip3 measurements through `python -m yucsize.bench` on synthetic run folders: a 30 ns exponential envelope reads its closed form from EN's crossing, a 120 ns one and a run 230 ns long are refused, and a missing, cut-short or garbled file of either bench is refused by name.
+The tone's level stands at least 36 dB under the input 1 dB compression point. One-tone runs of the startup deck's settled part outside CI, at -45 to -8 dBm, put the gain 1 dB down at about -8.1 and -8.9 dBm at tt and ss_hot, and 0.93 dB down at -8 dBm at ff_cold. The stand-ins for bias_dac5 switch with EN at once, so the bench times VB, the gates and the replica loop only, and the DAC gate line and the PMOS mirror stay open under `uwb_lna:spec:startup`. While VB charges at ss_hot, the stand-in drives y above VDD, which no PMOS output can do, so the figure holds for the stand-in alone. `tests/test_bench_transients.py` runs the startup and iip3 measurements through `python -m yucsize.bench` on synthetic run folders: a 30 ns exponential envelope reads its closed form from EN's crossing, a 120 ns one and a run 230 ns long are refused, and a missing, cut-short or garbled file of either bench is refused by name.
 
 #### Stability
 
