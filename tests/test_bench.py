@@ -266,11 +266,13 @@ def test_mixed_mode_of_known_load(tmp_path):
     assert values["mu_dd_min"] == pytest.approx(1, abs=1e-9)
     assert values["mu_cc_min"] == pytest.approx(1, abs=1e-9)
 
-    # Exchange RFINN with OUTP in the data, which must read as another figure
+    # Exchange RFINN with OUTP in the data, whose Sdd11 must read as another figure
+    # Read the mixed-mode matrix, since the exchanged Sdd12 is zero but for rounding, which the measurement refuses
     swapped = swap_rfinn_and_outp(tmp_path / "run", tmp_path / "swapped")
-    values, _ = measured("sp", swapped, command_line=True)
-    say(f"  swapped: s11_max_db {values['s11_max_db']:.4f} dB against the hand {s11_db:.4f} dB")
-    assert abs(values["s11_max_db"] - s11_db) > 1
+    _, exchanged = bench.mixed_mode(swapped, PARAMETERS["rs_diff"])
+    swapped_db = float(db(exchanged[:, 0, 0]).max())
+    say(f"  swapped: Sdd11 {swapped_db:.4f} dB against the hand {s11_db:.4f} dB")
+    assert abs(swapped_db - s11_db) > 1
 
 
 def test_ac_of_known_divider(tmp_path):
