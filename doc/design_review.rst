@@ -257,7 +257,7 @@ These findings were raised against the plan after the op, sp, ac and noise bench
      - Covered by
    * - DR33
      - The replica loop leaves the DAC output no room at ss_hot
-     - The loop built first puts y 50 mV under VDD at ss_hot and 1.08 V, and above VDD at ss, -40 C and 1.08 V, because Rlvl's shift follows the rppd corner, so a PMOS mirror output feeding y sits in triode.
+     - The loop built first puts y 50 mV under VDD at ss_hot and 1.08 V, and above VDD at ss, -40 C and 1.08 V, because Rlvl's shift follows the rppd corner and VB rises as the slow NMOS gets colder, so a PMOS mirror output feeding y sits in triode.
      - The loop and the DAC output are designed together, with the source into the loop at least 50 mV in saturation at all 32 codes at ss_hot and 1.08 V, and the half current within 3 % of tt at every corner.
      - Not built yet. The saturation check over the 32 codes waits for bias_dac5 (``yucsize:review:DR33``).
    * - DR34

@@ -267,7 +267,7 @@ def test_mixed_mode_of_known_load(tmp_path):
     assert values["mu_cc_min"] == pytest.approx(1, abs=1e-9)
 
     # Exchange RFINN with OUTP in the data, whose Sdd11 must read as another figure
-    # Read the mixed-mode matrix, since the exchanged Sdd12 is zero but for rounding, which the measurement refuses
+    # Read the mixed-mode matrix, since the exchanged Sdd12 is zero but for rounding and the measurement refuses an exact zero
     swapped = swap_rfinn_and_outp(tmp_path / "run", tmp_path / "swapped")
     _, exchanged = bench.mixed_mode(swapped, PARAMETERS["rs_diff"])
     swapped_db = float(db(exchanged[:, 0, 0]).max())
